@@ -1,0 +1,45 @@
+# dpa build and checks
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := dpa_buffer dpa_dac dpa_driver dpa_output dpa_detector dpa_comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON   ?= python3
+
+.PHONY: all netlists logic test cal signoff clean
+
+all: netlists logic
+
+# LEAF NETLISTS
+# xschem exits 0 even when it leaves kit devices out, so the netlist is
+# rejected on its 'IS MISSING' comment.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+
+build/xschem:
+	mkdir -p $@
+
+clean:
+	rm -rf build
+
+# TRIM LOGIC FOR D_COSIM
+logic: build/logic/dpa_sar_cosim
+
+build/logic/dpa_sar_cosim: rtl/dpa_sar.sv rtl/dpa_sar_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+# RUNS
+# The main job: the calibration transient at the typical corner.
+cal: netlists logic
+	signoff sim signoff/dpa.toml cal --corner typ
+
+# Own tests, then the whole sign-off; the open items are printed either way.
+test: netlists logic
+	$(PYTHON) -m pytest -q tests
+	@status=0; signoff run signoff/dpa.toml || status=$$?; \
+	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status

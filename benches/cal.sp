@@ -1,0 +1,52 @@
+dpa calibration transient from enable, into the off-chip L and 50 ohm
+.include ../spice/dpa_top.spice
+.include ../spice/dpa_inductor.spice
+
+.param fc=403meg tclk=125n ten=30n
+
+* SUPPLIES, ONE PER BLOCK
+vbuf vdd_buf 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+vout vdd_out 0 {vdd}
+vcal vdd_cal 0 {vdd}
+
+* CARRIER, 250 MV EMF BEHIND 50 OHM
+vrf rf_src 0 sin(0 0.25 {fc})
+rrf rf_src rf_in 50
+
+* CALIBRATION CLOCK, ENABLE, REFERENCE
+vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p {tclk/2-200p} {tclk})
+rclk clk_src cal_clk 100
+ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
+ren en_src en 100
+iref vdd_cal iref 10u
+rref vdd_cal iref 10meg
+
+* DUT AND LOAD
+xdut vdd_buf vdd_drv vdd_out vdd_cal 0 rf_in cal_clk iref en rf_out done dpa_top
+xl rf_out load dpa_inductor
+rload load 0 50
+cdone done 0 20f
+
+.save v(xdut.sw) v(load) v(en) v(done) v(xdut.sign) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0) v(xdut.half)
+.save i(vbuf) i(vdrv) i(vout) i(vcal)
+
+.control
+tran 20p 1.2u 0 25p
+let sw = v(xdut.sw)
+let sign = v(xdut.sign)
+let b4 = v(xdut.b4)
+let b3 = v(xdut.b3)
+let b2 = v(xdut.b2)
+let b1 = v(xdut.b1)
+let b0 = v(xdut.b0)
+let half = v(xdut.half)
+let i_buf = i(vbuf)
+let i_drv = i(vdrv)
+let i_out = i(vout)
+let i_cal = i(vcal)
+set wr_singlescale
+set wr_vecnames
+wrdata cal.txt v(en) v(done) sw v(load) sign b4 b3 b2 b1 b0 half i_buf i_drv i_out i_cal
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working from the
+specification and the plan alone, by hand arithmetic and without simulation.
+Each finding below was fixed in the plan before design work started, and no
+requirement was eased. A second reading of the plan added S1 and S2.
+
+The last column says which test or run covers the finding and whether it
+exists yet. Items that do not exist yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - A plain SAR stops on the last code before the crossing, so the error
+       runs from zero to a whole step on one side. At a 0.6% step the duty
+       budget summed to 2.2% against 2%.
+     - high
+     - A half-weight DAC unit is switched on in the sign's direction when
+       done rises, which leaves the final level within half a step.
+     - ``cal`` prints the final error as a share of the measured step
+       (``err_share_of_step``) at every corner: exists. The logic bench that
+       sweeps the flip point across one step in ten sub-steps: not built.
+   * - R2
+     - The slope was sized from the buffer's small-signal gain, but the
+       buffer runs clipped. The real slope would be about 0.9 %/code and the
+       step row would fail everywhere.
+     - high
+     - The slope is I_LSB R_fb / (pi a + VDD). I_LSB R_fb is sized near
+       7.7 mV for 0.40 %/code at typ.
+     - ``trim`` at every corner prints the measured slope: exists.
+   * - R3
+     - Updating the code on the falling clock edge left 55 ns to settle the
+       filters and the buffer's gate bias, which could not also hold the
+       ripple at fast_hot.
+     - high
+     - The comparator's valid clocks the SAR register, so each step gets at
+       least 90 ns. The gate bias time constant stays below 5 ns and the
+       filter poles sit near 14 MHz.
+     - ``detector`` prints the settling error of a 16-code step and the
+       ripple at the strobe: exists (schematic, see the figures per corner).
+   * - R4
+     - The average of sw differs from its crossing duty when the NMOS and
+       PMOS on-resistances differ (about 0.13% of duty per ohm).
+     - medium
+     - 0.6% is budgeted, the output devices are matched within 5 ohm at the
+       skew corners, and the gap goes to the model.
+     - ``chain`` and ``cal`` print the duty from the average of sw beside
+       the crossing duty at every corner: exists.
+   * - R5
+     - Flops powering up with en high can hold done at code 31, and a short
+       en pulse can discharge the sw filter while the SAR runs on.
+     - medium
+     - en low clears the SAR and the synchroniser asynchronously, with a
+       synchronous release. The datasheet requires en low while VDD ramps.
+     - Logic bench dropping en for 20, 80 and 130 ns at eight phases, and a
+       recorded cal run with en dropped mid-trim: not built.
+   * - R6
+     - No row combined mismatch with the trim loop, so a 1.45% detector
+       offset plus a 0.59% step passes every row at 2.04%.
+     - medium
+     - The detector offset has a design target of 0.8%, and the model takes
+       the worst signed offset at each corner.
+     - ``detector`` with 20 samples at 1.08 V at both temperature ends:
+       exists. Recorded cal runs with 8 mismatch samples: not built.
+   * - R7
+     - Efficiency at the low corners was overstated (larger Csh, driver
+       power at 1.08 V, the sw filter drawing after done).
+     - medium
+     - A short dead time between gp and gn, the detector opened after done,
+       each block's power capped at the worst corner, 180 to 200 ohm at sw.
+     - ``cal`` prints supply current by block at every corner: exists.
+   * - R8
+     - CI time was about half of what the benches really need.
+     - medium
+     - trim is one transient, cal ends soon after done, only measured nodes
+       are saved, faults sit on short rows.
+     - CPU time of each bench and of one whole CI run in the README: exists.
+   * - R9
+     - The model lacked the untrimmed duty and the average-versus-crossing
+       gap, so it could land one or two codes away from the transistors.
+     - medium
+     - The model also takes both from block runs and copies the SAR's
+       sequence and rounding.
+     - The model bench at sf_hot and fast_hot and a run with one block
+       result missing: not built.
+   * - S1
+     - Output power and efficiency bind on the extracted core, but both rows
+       are judged on the schematic of a kind models configuration. Layout
+       parasitics on sw and the driver nets can take the worst corner below
+       20% while every row stays green.
+     - high
+     - A kind analog configuration for the drawn core, with both rows on its
+       extracted netlist at every corner. Until it runs, both figures are
+       reported as schematic figures and the item stays open.
+     - Not built. Listed as ``extracted_rf`` in ``signoff/pending``.
+   * - S2
+     - The SAR samples cmp on valid's rising edge. If valid comes from the
+       StrongARM outputs directly, it can lead the SR latch's output by a
+       gate and store the old decision, ending about 4.6% off with done high.
+     - high
+     - valid is derived from the settled latch output through a delay. The
+       least lead of cmp over valid is measured at every corner and becomes
+       the input delay of cmp in the flow's SDC.
+     - ``detector`` prints ``lead_ns`` at every corner: exists. The SDC
+       input delay: not built (flow).

@@ -1,0 +1,205 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.2
+PERIOD = 1 / measure.CARRIER_HZ
+EDGE = 50e-12
+STEP = 2e-12
+
+
+def square(time, duty_pct, start=0.0):
+    """Trapezoid wave whose crossings at VDD/2 give exactly duty_pct."""
+    phase = np.mod(time - start, PERIOD)
+    high = duty_pct / 100 * PERIOD
+    rise = np.clip((phase + EDGE / 2) / EDGE, 0, 1)
+    fall = np.clip((phase - high + EDGE / 2) / EDGE, 0, 1)
+    wrapped = np.clip((phase - PERIOD + EDGE / 2) / EDGE, 0, 1)
+    return VDD * (rise - fall + wrapped)
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+    return path
+
+
+def bits_for(code):
+    magnitude = int(abs(code))
+    values = {"sign": VDD * (code < 0), "half": VDD * (abs(code) % 1 == 0.5)}
+    for order in range(5):
+        values[f"b{4 - order}"] = VDD * ((magnitude >> (4 - order)) & 1)
+    return values
+
+
+def code_record(codes, duty_of, window=30e-9):
+    time = np.arange(0, len(codes) * window, 5e-12)
+    sw = np.zeros_like(time)
+    bits = {name: np.zeros_like(time) for name in ("sign", "b4", "b3", "b2", "b1", "b0", "half")}
+    for index, code in enumerate(codes):
+        inside = (time >= index * window) & (time < (index + 1) * window)
+        sw[inside] = square(time[inside], duty_of(code))
+        for name, value in bits_for(code).items():
+            bits[name][inside] = value
+    return {"time": time, "v(sw)": sw, **{f"v({name})": value for name, value in bits.items()}}
+
+
+# DUTY
+
+def test_crossing_duty_known_answer():
+    time = np.arange(0, 40 * PERIOD, STEP)
+    wave = square(time, 47.0)
+    assert measure.crossing_duty(time, wave, VDD / 2, 0, time[-1]) == pytest.approx(47.0, abs=0.01)
+    assert measure.crossing_duty(time, VDD - wave, VDD / 2, 0, time[-1]) == pytest.approx(53.0, abs=0.01)
+
+
+def test_average_duty_follows_the_level():
+    time = np.arange(0, 40 * PERIOD, STEP)
+    assert measure.average_duty(time, square(time, 47.0), VDD, 0, time[-1]) == pytest.approx(47.0, abs=0.05)
+    assert measure.average_duty(time, 0.5 * square(time, 47.0), VDD, 0, time[-1], level=VDD / 4) == pytest.approx(23.5, abs=0.05)
+
+
+def test_duty_needs_whole_periods():
+    time = np.arange(0, 1.5 * PERIOD, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_duty(time, square(time, 50.0), VDD / 2, 0, time[-1])
+
+
+# SPECTRUM
+
+def test_harmonics_known_answer():
+    time = np.arange(0, 30 * PERIOD, 5e-12)
+    omega = 2 * math.pi * measure.CARRIER_HZ
+    wave = 0.3 * np.sin(omega * time) + 0.03 * np.cos(2 * omega * time + 0.4)
+    one, two = measure.harmonics(time, wave, 3 * PERIOD, time[-1])
+    assert one == pytest.approx(0.3, rel=1e-3)
+    assert two == pytest.approx(0.03, rel=1e-2)
+    assert measure.dbc(one, two) == pytest.approx(-20.0, abs=0.05)
+    assert measure.dbm(0.3) == pytest.approx(10 * math.log10(0.09 / 100 / 1e-3), abs=1e-9)
+    assert measure.dbm(0.6) - measure.dbm(0.3) == pytest.approx(6.02, abs=0.01)
+
+
+# TRIM
+
+def trim_codes():
+    return [0, *range(1, 32), *range(-1, -32, -1)]
+
+
+@pytest.mark.parametrize("wide_side", [1, -1])
+def test_trim_picks_the_largest_step_either_side(wide_side, tmp_path):
+    def duty(code):
+        extra = 0.3 if wide_side * code >= 16 else 0.0
+        return 50.0 + 0.4 * code + wide_side * extra
+
+    waves = measure.read_waveforms(write(tmp_path / "trim.txt", code_record(trim_codes(), duty)))
+    figures = measure.trim_figures(waves, VDD)
+    assert figures["step_max_pct"] == pytest.approx(0.7, abs=0.02)
+    assert figures["span_up_pct"] == pytest.approx(12.4 + (0.3 if wide_side > 0 else 0), abs=0.02)
+    assert figures["span_down_pct"] == pytest.approx(12.4 + (0.3 if wide_side < 0 else 0), abs=0.02)
+    assert figures["slope_pct_per_code"] == pytest.approx(0.4 + 0.3 / 62, abs=0.002)
+
+
+def test_trim_with_the_sign_reversed_spans_negative(tmp_path):
+    waves = measure.read_waveforms(write(tmp_path / "trim.txt", code_record(trim_codes(), lambda code: 50.0 - 0.4 * code)))
+    figures = measure.trim_figures(waves, VDD)
+    assert figures["span_up_pct"] == pytest.approx(-12.4, abs=0.02)
+    assert figures["span_down_pct"] == pytest.approx(-12.4, abs=0.02)
+
+
+def test_trim_with_a_code_missing_fails(tmp_path):
+    codes = [code for code in trim_codes() if code != 7]
+    waves = measure.read_waveforms(write(tmp_path / "trim.txt", code_record(codes, lambda code: 50.0 + 0.4 * code)))
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(waves, VDD)
+
+
+# CAL
+
+def cal_record(untrimmed_pct, final_pct, done_at=400e-9, stop=560e-9):
+    time = np.arange(0, stop, STEP)
+    en = np.where(time > 10e-9, VDD, 0.0)
+    done = np.where(time > done_at, VDD, 0.0)
+    codes = np.select([time < 200e-9, time < done_at], [0.0, -3.0], -2.5)
+    sw = np.where(codes == 0.0, square(time, untrimmed_pct), np.where(codes == -3.0, square(time, final_pct + 0.6), square(time, final_pct)))
+    omega = 2 * math.pi * measure.CARRIER_HZ
+    load = np.where(time > 20e-9, 0.3 * np.sin(omega * time) + 0.003 * np.sin(2 * omega * time), 0.0)
+    columns = {"time": time, "en": en, "done": done, "sw": sw, "load": load}
+    for code in (0.0, -3.0, -2.5):
+        for name, value in bits_for(code).items():
+            columns.setdefault(name, np.zeros_like(time))[codes == code] = value
+    columns["i_out"] = np.full_like(time, -2e-3)
+    columns["i_cal"] = np.full_like(time, -0.5e-3)
+    return columns
+
+
+def test_cal_known_answer(tmp_path):
+    waves = measure.read_waveforms(write(tmp_path / "cal.txt", cal_record(53.0, 50.3)))
+    figures = measure.cal_figures(waves, VDD)
+    assert figures["duty_err_pct"] == pytest.approx(0.3, abs=0.01)
+    assert figures["untrimmed_err_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["step_pct"] == pytest.approx(1.2, abs=0.02)
+    assert figures["supply_mw"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["i_out_ua"] == pytest.approx(2000, rel=1e-3)
+    assert figures["pout_dbm"] == pytest.approx(measure.dbm(0.3), abs=0.01)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 0.9e-3 / 3.0e-3, rel=2e-3)
+    assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["ready_us"] == pytest.approx(0.39, abs=0.01)
+    assert figures["final_code"] == -2.5
+
+
+def test_cal_error_below_fifty_is_positive(tmp_path):
+    waves = measure.read_waveforms(write(tmp_path / "cal.txt", cal_record(46.0, 49.6)))
+    figures = measure.cal_figures(waves, VDD)
+    assert figures["duty_err_pct"] == pytest.approx(0.4, abs=0.01)
+    assert figures["untrimmed_err_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_cal_without_done_fails(tmp_path):
+    columns = cal_record(53.0, 50.3)
+    columns["done"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
+
+
+# BAD INPUT
+
+def run_main(arguments, folder):
+    environment = dict(os.environ, SIGNOFF_VDD=str(VDD), SIGNOFF_DIR=str(folder))
+    script = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+    return subprocess.run([sys.executable, str(script), *arguments], env=environment, capture_output=True, text=True)
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_main(["chain"], tmp_path)
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "chain.txt").write_text("time v(sw)\n0 0.1\n1e-12 zz\n")
+    result = run_main(["chain"], tmp_path)
+    assert result.returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.arange(0, 20 * PERIOD, STEP)
+    write(tmp_path / "chain.txt", {"time": time, "v(out)": square(time, 50.0)})
+    result = run_main(["chain"], tmp_path)
+    assert result.returncode != 0 and "no column sw" in result.stderr
+
+
+def test_chain_prints_figures(tmp_path):
+    time = np.arange(0, 40 * PERIOD, STEP)
+    write(tmp_path / "chain.txt", {"time": time, "v(sw)": square(time, 51.5)})
+    result = run_main(["chain"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "untrimmed_err_pct = 1.5" in result.stdout

@@ -1,0 +1,36 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {vdd} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vss dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {vss} -55 -26 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
+L 4 -80 0 -60 0 {}
+T {clk} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=inp dir=in}
+L 4 -80 20 -60 20 {}
+T {inp} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=inn dir=in}
+L 4 -80 40 -60 40 {}
+T {inn} -55 34 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
+L 4 80 -40 60 -40 {}
+T {out} 55 -46 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=valid dir=out}
+L 4 80 -20 60 -20 {}
+T {valid} 55 -26 0 1 0.2 0.2 {}
+T {@symname} -50 65 0 0 0.25 0.25 {}
+T {@name} -50 -85 0 0 0.25 0.25 {}
