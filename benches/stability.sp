@@ -1,7 +1,4 @@
 dpa buffer feedback loop gain
-* The loop is opened at out without touching the cell: A = -v(out)/v(gate) comes from the closed loop
-* driven at rf_in, and beta = v(gate)/v(out) from out driven by a source held at its own operating point.
-
 * SUPPLIES
 vcore vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
@@ -30,14 +27,14 @@ rforce force out 1e12
 .save v(out) v(xdut.gate)
 
 .control
+* The loop is opened at out without touching the cell: A = -v(out)/v(gate) comes from the closed loop
+* driven at rf_in, and beta = v(gate)/v(out) from out driven by a source held at its own operating point.
 op
 let out_op = v(out)
 set out_level = $&out_op
 
 ac dec 40 10k 50g
 let gain = -v(out)/v(xdut.gate)
-let freq = frequency
-setplot const
 
 alter vforce dc = $out_level
 alter vforce acmag = 1

@@ -29,27 +29,29 @@ xdriver vdd 0 en out gp gn dpa_driver
 tran 5p 240n 0 20p
 meas tran en_at when v(en)=$&supply/2 rise=1
 
-* Gate bias: mean over each whole carrier period from en on.
+* Gate bias: sampled once a period at the carrier's crest, where the gate's slope is zero, so the
+* samples are free of step-size error and differ only by the drift of the bias.
 let period = 1/403e6
-let final_start = 240e-9 - 16*period
-meas tran final avg v(xdut.gate) from=$&final_start to=240n
+let last = floor(240e-9/period - 0.25) - 1
+let at = (last + 0.25)*period
+meas tran final find v(xdut.gate) at=$&at
 let settle = 0
-let start = en_at
-while start + period < 240e-9
-  let stop = start + period
-  meas tran window avg v(xdut.gate) from=$&start to=$&stop
-  if abs(window - final) > 1e-3
-    let settle = stop - en_at
+let k = ceil(en_at/period - 0.25)
+while k < last
+  let at = (k + 0.25)*period
+  meas tran sample find v(xdut.gate) at=$&at
+  if abs(sample - final) > 1e-3
+    let settle = at + period - en_at
   end
-  let start = stop
+  let k = k + 1
 end
 let settle_ns = settle*1e9
-let gate_mv = final*1e3
-print settle_ns gate_mv
+print settle_ns
 
-* Supply power after start-up
-meas tran buffer_current avg i(vbuffer) from=200n to=240n
-meas tran dac_current avg i(vdac) from=200n to=240n
+* Supply power after start-up, over whole carrier periods
+let power_start = 240e-9 - 16*period
+meas tran buffer_current avg i(vbuffer) from=$&power_start to=240n
+meas tran dac_current avg i(vdac) from=$&power_start to=240n
 let buffer_uw = -buffer_current*supply*1e6
 let dac_uw = -dac_current*supply*1e6
 print buffer_uw dac_uw

@@ -44,54 +44,54 @@ C {lab_pin.sym} 420 -610 2 0 {name=l21 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 380 -640 0 0 {name=l22 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 420 -640 2 0 {name=l23 sig_type=std_logic lab=vdd}
 T {precharge within clk low} 470 -620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MLPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MLPP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -530 2 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -470 2 0 {name=l25 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 -500 0 0 {name=l26 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 -500 2 0 {name=l27 sig_type=std_logic lab=vdd}
-T {small latch, fast regeneration} 70 -480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MLPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {long, latch offset below 1 mV} 70 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MLPN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -530 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -470 2 0 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 380 -500 0 0 {name=l30 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 420 -500 2 0 {name=l31 sig_type=std_logic lab=vdd}
-T {small latch, fast regeneration} 470 -480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -360 0 0 {name=MLNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {long, latch offset below 1 mV} 470 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -360 0 0 {name=MLNP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -390 2 0 {name=l32 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 -330 2 0 {name=l33 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -20 -360 0 0 {name=l34 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 -360 2 0 {name=l35 sig_type=std_logic lab=vss}
-T {small latch, fast regeneration} 70 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -360 0 0 {name=MLNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {long, latch offset below 1 mV} 70 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -360 0 0 {name=MLNN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -390 2 0 {name=l36 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 -330 2 0 {name=l37 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 380 -360 0 0 {name=l38 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 420 -360 2 0 {name=l39 sig_type=std_logic lab=vss}
-T {small latch, fast regeneration} 470 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=MINP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=0.76p ps=9.36u pd=4.76u
+T {long, latch offset below 1 mV} 470 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=MINP l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -250 2 0 {name=l40 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 -190 2 0 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -220 0 0 {name=l42 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -220 2 0 {name=l43 sig_type=std_logic lab=vss}
-T {offset sigma about 2.8 mV} 70 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -220 0 0 {name=MINN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=0.76p ps=9.36u pd=4.76u
+T {offset sigma about 2.3 mV} 70 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -220 0 0 {name=MINN l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -250 2 0 {name=l44 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 420 -190 2 0 {name=l45 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -220 0 0 {name=l46 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -220 2 0 {name=l47 sig_type=std_logic lab=vss}
-T {offset sigma about 2.8 mV} 470 -200 0 0 0.15 0.15 {}
+T {offset sigma about 2.3 mV} 470 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MTAIL l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

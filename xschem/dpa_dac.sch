@@ -568,16 +568,16 @@ C {lab_pin.sym} 320 770 0 1 {name=l317 sig_type=std_logic lab=mag}
 C {lab_pin.sym} 320 830 0 1 {name=l318 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 280 800 0 0 {name=l319 sig_type=std_logic lab=sign_b}
 C {lab_pin.sym} 320 800 0 1 {name=l320 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=Mmirror_in l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=Mmirror_in l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 1070 0 1 {name=l321 sig_type=std_logic lab=sink}
 C {lab_pin.sym} -280 1130 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 1100 0 0 {name=l323 sig_type=std_logic lab=sink}
 C {lab_pin.sym} -280 1100 0 1 {name=l324 sig_type=std_logic lab=vss}
-T {1:1 sink mirror, 0.2 V headroom at full scale} -240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1100 0 0 {name=Mmirror_out l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=0.76p ps=9.36u pd=4.76u
+T {5:4 mirror offsets its weak-inversion gain} -240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1100 0 0 {name=Mmirror_out l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 1070 0 1 {name=l325 sig_type=std_logic lab=inj}
 C {lab_pin.sym} -80 1130 0 1 {name=l326 sig_type=std_logic lab=vss}
