@@ -44,8 +44,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The comparator's valid clocks the SAR register, so each step gets at
        least 90 ns. The gate bias time constant stays below 5 ns and the
        filter poles sit near 14 MHz.
-     - ``detector`` prints the settling error of a 16-code step and the
-       ripple at the strobe: exists (schematic, see the figures per corner).
+     - Scratch runs of the detector with a 16-code step at slow_cold, sf_hot
+       and fs_hot, and with the carrier at fast_hot (schematic, figures in
+       design_notes.md). A bench that repeats them in CI: not built.
    * - R4
      - The average of sw differs from its crossing duty when the NMOS and
        PMOS on-resistances differ (about 0.13% of duty per ohm).

@@ -29,3 +29,57 @@ Each failure met while designing, with its cause and fix.
 ## Output on-resistance is half the planned 20 ohm
 
 - With the planned widths (NMOS 70 um, PMOS near 175 um) the kit's models give 9 to 13 ohm at every corner, not 20 ohm. The widths were kept, because the gate drive already fits the driver budget. The lower resistance raises output power and efficiency.
+
+## Bit switches at the DAC's unit sources kicked the bias line
+
+- Seen in the first trim run at typ (schematic). The largest step was 5.4% and the steps were not monotonic.
+- Cause: each switch in a unit's source coupled into the shared PMOS bias line (several pF), whose small diode current took tens of ns to restore it.
+- Fix: the units are always on and steered at their drains, to inj or to a dump.
+
+## The first trim bench timed out
+
+- Seen in the first trim run at typ. Two unit arrays (about 180 devices) took 80% of the CPU time at a 5 ps step, and the run passed 20 minutes.
+- Fix: one PMOS unit array with an NMOS sink mirror (80 devices), 20 ns code windows and a 10 ps step limit. Against a 5 ps limit the duty moves by at most 0.013%.
+
+## The sink mirror over-gained at small currents
+
+- Seen in the trim run at typ. The step from code 0 to -1 was 1.42 LSB.
+- Cause: in weak inversion, the drain-voltage difference between the mirror's diode and its output raised the gain.
+- Fix: a 5:4 mirror ratio, which gives 1.13 LSB for that step.
+
+## The buffer's gate drifted during DAC start-up
+
+- Seen in the startup bench at typ. settle_ns read 89 ns against the 100 ns row.
+- Cause: a keep-alive current pair on the sink mirror leaked a net current into the gate while the mirror's diode charged.
+- Fix: the pair was removed, so code 0 carries no current. settle_ns is now 23 ns at typ.
+
+## Startup read 218 ns at three corners
+
+- Cause: ngspice's windowed average has a step-size error at the window ends, about 1.6 mV, larger than the 1 mV settling band.
+- Fix: the bench samples the gate once a period at the carrier's crest.
+
+## The detector's ripple and settling figures cannot both be held by the filter
+
+- The plan asks for 403 MHz ripple at det_p below 0.1% of VDD at fast_hot and for a 16-code step to settle to 0.05% of VDD in 90 ns at the wcs corners. R and C each move by about 10%, so the filter's time constant spans 0.81 to 1.21 of nominal, while both figures together allow a spread of at most 1.29 with a two-pole RC-RC filter at the nominal design point and no margin.
+- Measured (schematic, scratch runs of the detector with a step and with a 403 MHz square wave): ripple 0.17% of VDD at fast_hot and 0.07% at slow_cold. Settling error at 90 ns 0.034% at slow_cold and 0.038% at sf_hot and fs_hot.
+- Fix: the poles are set for settling. The comparator integrates over several carrier periods (a weak tail and 60 fF on each integrating node), which removes the ripple from the decision. Moving the strobe through a whole carrier period at fast_hot moved the flip point by at most 0.02%.
+
+## The sw switch's gates bounced with the sw edges
+
+- Seen in the detector bench at typ. det_p moved by -1.3 mV when en came from the kit buffer directly.
+- Fix: stiff local inverters make the switch's gate signals. The shift is now about -0.1 mV.
+
+## The filters started from different voltages
+
+- Seen in the detector bench. Filter nodes left floating at power-up needed strobes near 180 ns before the decision was right.
+- Fix: two small NMOS clamps hold the first filter nodes at vss while en is low. The first good strobe is now at 85 ns.
+
+## A strong comparator input pair kicked the filter
+
+- Seen in the detector bench at fast_hot. An 8/1 um pair with a strong tail kicked the inputs by 80 mV, and the flip point moved by 0.12% with the strobe's phase.
+- Fix: a weak tail and integration capacitors.
+
+## The first comparator's offset was too large
+
+- Seen in the detector bench over 20 mismatch samples at 1.08 V. A 4/1 um pair with minimum-length latch devices reached 1.07% of duty.
+- Fix: a 6/1 um pair and longer latch devices. The worst of 40 samples is now 0.57%.
