@@ -83,3 +83,22 @@ Each failure met while designing, with its cause and fix.
 
 - Seen in the detector bench over 20 mismatch samples at 1.08 V. A 4/1 um pair with minimum-length latch devices reached 1.07% of duty.
 - Fix: a 6/1 um pair and longer latch devices. The worst of 40 samples is now 0.57%.
+
+## The trim step is too large at slow_cold (open)
+
+- Seen in the trim bench in CI (schematic): step_max_pct 0.833 at slow_cold against the 0.6% limit, 0.588 at sf_hot, 0.566 at fs_hot, 0.490 at typ and 0.429 at fast_hot. The spans pass everywhere (9.7% down at fast_hot is the smallest).
+- Cause: the slope runs from 0.34 %/code (fast_hot) to 0.54 %/code (slow_cold), and it is about 25% steeper upward than downward. At slow_cold the buffer's loop gain is only 5 dB, so it does not clip and the clipped-buffer slope I_LSB R_fb / (pi a + VDD) no longer holds. The unit current comes from the fixed 10 uA reference, so it does not follow rppd, and R_fb is highest at the wcs corners. The sink mirror's full scale was 13% below the source's.
+- Attempt 1 (the design in CI): I_LSB R_fb near 7.7 mV, 5:4 sink mirror. Result above.
+- Attempt 2 (not merged): inverter at L = 0.26 um for gain at slow_cold, unit current cut to about 0.5 uA, and a 1:1 long-L sink mirror for equal sink and source. One scratch trim run at sf_hot gave step_max_pct 0.550 with spans of 12.8% up and 11.9% down. The other corners and the whole loop were not rerun, so it is not in the design yet.
+- Next: a unit current that tracks 1/R of an rppd resistor while keeping iref as the reference, and the attempt 2 buffer, checked at all five corners and in cal.
+
+## Budgets that the runs contradict
+
+Figures from the cal, trim, detector and chain runs of CI on the schematic.
+
+- Output power at typ is 0.29 dBm and efficiency 37.3% (budget 0 dBm and 27%). At the 1.08 V corners the lowest is -0.94 dBm (slow_cold) and 36.1% (fast_hot). The output devices are stiffer than planned (9 to 13 ohm).
+- The driver chain takes 0.42 mW at typ and at most 0.34 mW at the 1.08 V corners (caps 0.60 and 0.48).
+- The supply current of the calibration blocks after done is 38 uA at typ (45 uW, cap 50 uW). Most of it is the DAC's always-on units and the 10 uA reference.
+- The detector's carrier ripple at det_p is 0.17% of VDD at fast_hot, above the 0.1% of the plan (see above).
+- The trim slope spans 0.34 to 0.54 %/code, outside the planned 0.34 to 0.48.
+- CPU time: one cal run takes about 23 CPU-minutes (budget 5), one trim run about 15 (budget 4), one detector run about 1 (budget 0.5) and one chain run about 1 (budget 0.5). A whole CI run takes about 70 minutes on 8 cores, against the 30 minutes aimed at.
