@@ -89,7 +89,8 @@ Each failure met while designing, with its cause and fix.
 - Seen in the trim bench in CI (schematic): step_max_pct 0.833 at slow_cold against the 0.6% limit, 0.588 at sf_hot, 0.566 at fs_hot, 0.490 at typ and 0.429 at fast_hot. The spans pass everywhere (9.7% down at fast_hot is the smallest).
 - Cause: the slope runs from 0.34 %/code (fast_hot) to 0.54 %/code (slow_cold), and it is about 25% steeper upward than downward. At slow_cold the buffer's loop gain is only 5 dB, so it does not clip and the clipped-buffer slope I_LSB R_fb / (pi a + VDD) no longer holds. The unit current comes from the fixed 10 uA reference, so it does not follow rppd, and R_fb is highest at the wcs corners. The sink mirror's full scale was 13% below the source's.
 - Attempt 1 (the design in CI): I_LSB R_fb near 7.7 mV, 5:4 sink mirror. Result above.
-- Attempt 2 (not merged): inverter at L = 0.26 um for gain at slow_cold, unit current cut to about 0.5 uA, and a 1:1 long-L sink mirror for equal sink and source. One scratch trim run at sf_hot gave step_max_pct 0.550 with spans of 12.8% up and 11.9% down. The other corners and the whole loop were not rerun, so it is not in the design yet.
+- Attempt 2 (scratch runs, not in the design yet) changed three things. The buffer inverter moved to L = 0.26 um (PMOS 8 um in 4 fingers, NMOS 4 um in 2), which raises the loop gain at slow_cold from 5 to 15.9 dB, so the buffer clips there. The NMOS that feeds the PMOS unit bias was cut from 2 to 1.6 um (L 8 um), which takes I_LSB from 0.63 to 0.50 uA. The sink mirror became 1:1 at 4/2 um, so sinking and sourcing full scale are equal. Single trim runs gave spans of 13.0% up and 11.8% down with a largest step of 0.527 at slow_cold, 9.5% and 9.4% with 0.438 at fast_hot, and 12.8% and 11.9% with 0.550 at sf_hot. Startup and stability pass at all five corners. Trim at typ and fs_hot and the whole cal loop were not run on it, so it is not merged.
+- The largest steps of attempt 2 sit at the sign change (the -1 to 0 step, 0.55 at sf_hot, while -2 to -1 is 0.14 to 0.18) and at the 15 to 16 carry (0.350 then 0.527 at slow_cold, which looks like incomplete settling in the 20 ns code window).
 - Next: a unit current that tracks 1/R of an rppd resistor while keeping iref as the reference, and the attempt 2 buffer, checked at all five corners and in cal.
 
 ## Budgets that the runs contradict
