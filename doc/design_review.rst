@@ -110,5 +110,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - valid is derived from the settled latch output through a delay. The
        least lead of cmp over valid is measured at every corner and becomes
        the input delay of cmp in the flow's SDC.
-     - ``detector`` prints ``lead_ns`` at every corner: exists. The SDC
-       input delay: not built (flow).
+     - ``detector`` prints ``lead_ns``. CI runs it over the 40 mismatch
+       samples of the offset row (typ process, 1.08 V, -20 and 85 C), which
+       gave 0.43 to 0.58 ns. Single runs at the five corners through
+       ``signoff sim`` gave 0.37 ns (fast_hot) to 0.58 ns (fs_hot). A row
+       that holds the lead at every corner in CI, and the SDC input delay:
+       not built (flow).

@@ -16,7 +16,29 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (leaf netlists with estimated wire loads, kit standard cells at transistor level, the trim logic in the loop through d_cosim). None comes from an extracted layout, since the core is not drawn yet. They are the figures of the CI run named under the table, `signoff run signoff/dpa.toml`, whose row table follows.
+
+SPEC_TABLE
+
+Figures of the calibration transient (cal) and the trim bench (trim) at each corner, from the same run:
+
+| Corner | Duty error after trim (%) | Untrimmed (%) | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Trim span up / down (%) | Largest step (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.02 | 0.29 | 0.29 | 37.3 | -48.7 | -44.7 | 0.98 | 2.87 | 13.5 / 10.8 | 0.49 |
+| slow_cold | 0.07 | 0.96 | -0.94 | 39.2 | -41.4 | -35.3 | 0.99 | 2.06 | 19.8 / 13.8 | 0.83 |
+| fast_hot | 0.07 | 0.25 | 1.33 | 36.1 | -57.7 | -48.0 | 0.98 | 3.76 | 11.5 / 9.7 | 0.43 |
+| sf_hot | 0.15 | 0.93 | -0.86 | 36.6 | -56.0 | -37.7 | 0.99 | 2.24 | 15.5 / 12.5 | 0.59 |
+| fs_hot | 0.46 | 1.80 | -0.91 | 36.7 | -40.9 | -31.1 | 0.99 | 2.21 | 16.0 / 12.5 | 0.57 |
+
+- The trim step misses its 0.6% limit at slow_cold (0.83%). It is listed in `signoff/pending` with the two attempts in `doc/design_notes.md`.
+- Over 20 mismatch samples at typ, the untrimmed duty error is at most 0.84%. The detector offset over 20 samples at 1.08 V, at -20 C and at 85 C, lies between -0.57% and +0.31%.
+- valid follows the comparator's settled output by 0.43 to 0.58 ns over those 40 samples, so the SAR never samples a stale decision.
+- The buffer's loop has 89 to 120 degrees of phase margin, and its bias settles within 1 mV in 18 to 30 ns from enable.
+
+![Calibration at typ](doc/cal_typ.png)
+
+The plot shows the cal run at typ of the same CI run: the trim code converging bit by bit with done rising at 0.98 us after enable, the mean of sw over four carrier periods, and sw with the load voltage after done. It was drawn by `doc/plot_cal.py` from that run's `cal.txt`.
+
 
 ## Use
 
@@ -54,4 +76,16 @@ make test
 
 ## CPU time
 
-CPU_TABLE
+Wall time of each one-thread ngspice run in the CI run named above, while eight or more runs shared the 8 cores, so the CPU time of a run is close to or below these:
+
+| Bench | Runs in CI | Minutes a run | Total minutes |
+|---|---|---|---|
+| cal (1.2 us from enable) | 5, and 1 under a planted fault | 34 | 200 |
+| trim (63 codes, 20 ns each) | 5 | 15 | 77 |
+| chain | 20 mismatch samples | 1.0 | 20 |
+| detector | 40 mismatch samples | 1.0 | 42 |
+| startup | 5, and 5 under a planted fault | 1.3 | 13 |
+| stability | 5 | 0.03 | 0.1 |
+
+The whole `.ci/run` took CI_MINUTES minutes on 8 cores, against the 30 minutes aimed at. The cal run alone is about 23 CPU-minutes, four to five times its budget, because every iteration evaluates about 300 PSP transistors at a step set by the 403 MHz edges.
+
