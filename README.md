@@ -32,7 +32,7 @@ Figures of the calibration transient (cal) and the trim bench (trim) at each cor
 
 - The trim step misses its 0.6% limit at slow_cold (0.83%). It is listed in `signoff/pending` with the two attempts in `doc/design_notes.md`.
 - Over 20 mismatch samples at typ, the untrimmed duty error is at most 0.84%. The detector offset over 20 samples at 1.08 V, at -20 C and at 85 C, lies between -0.57% and +0.31%.
-- valid follows the comparator's settled output by 0.43 to 0.58 ns over those 40 samples, so the SAR never samples a stale decision.
+- valid rises 0.43 to 0.58 ns after the comparator's output has settled over those 40 samples, which is the setup time left to the SAR's flops.
 - The buffer's loop has 89 to 120 degrees of phase margin, and its bias settles within 1 mV in 18 to 30 ns from enable.
 
 ![Calibration at typ](doc/cal_typ.png)
