@@ -5,7 +5,7 @@ CELLS    := dpa_buffer dpa_dac dpa_driver dpa_output dpa_detector dpa_comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists logic test cal signoff clean
+.PHONY: all netlists logic python test cal clean
 
 all: netlists logic
 
@@ -33,13 +33,21 @@ build/logic/dpa_sar_cosim: rtl/dpa_sar.sv rtl/dpa_sar_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
 
+# PYTHON PACKAGES FOR THE MEASUREMENTS AND TESTS
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # RUNS
 # The main job: the calibration transient at the typical corner.
-cal: netlists logic
+cal: netlists logic python
 	signoff sim signoff/dpa.toml cal --corner typ
 
 # Own tests, then the whole sign-off; the open items are printed either way.
-test: netlists logic
+test: netlists logic python
 	$(PYTHON) -m pytest -q tests
 	@status=0; signoff run signoff/dpa.toml || status=$$?; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -42,14 +42,14 @@ The plot shows the cal run at typ of the same CI run: the trim code converging b
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the tools below. The first builds the netlists and the logic and runs the calibration transient at the typical corner, printing its figures. The second runs the project's tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine with the tools below. The first installs the Python packages, builds the netlists and the logic, and runs the calibration transient at the typical corner, printing its figures. The second runs the project's tests and the whole sign-off.
 
 ```
 make cal
 make test
 ```
 
-`make test` is what CI runs (`.ci/run` installs the Python packages first). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make test` is what CI runs, after `.ci/run` has installed make and patch. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
