@@ -16,9 +16,34 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-All figures come from the schematic (leaf netlists with estimated wire loads, kit standard cells at transistor level, the trim logic in the loop through d_cosim). None comes from an extracted layout, since the core is not drawn yet. They are the figures of the CI run named under the table, `signoff run signoff/dpa.toml`, whose row table follows.
+All figures come from the schematic (leaf netlists with estimated wire loads, kit standard cells at transistor level, the trim logic in the loop through d_cosim). None comes from an extracted layout, since the core is not drawn yet. They come from one run of `.ci/run` (and so of `signoff run signoff/dpa.toml`) on a fresh clone of commit d5192c8 on 2026-12-19, whose row table `spec/table.md` follows.
 
-SPEC_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.023873 | % | typ | 0.023873 | 0.023873 | met on the schematic |
+| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.4591 | % | fs_hot | 0.023873 | 0.4591 | met on the schematic |
+| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.4591 | % | fs_hot | 0.023873 | 0.4591 | met on the schematic (stretch) |
+| Output power into 50 ohm after trim | at least -3 | -0.93556 | dBm | slow_cold | -0.93556 | 1.3281 | met on the schematic |
+| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 36.145 | % | fast_hot | 36.145 | 39.231 | met on the schematic |
+| Second harmonic at the 50 ohm port after trim | at most -27 | -40.893 | dBc | fs_hot | -57.664 | -40.893 | met on the schematic |
+| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.98945 | us | slow_cold | 0.98303 | 0.98945 | met on the schematic |
+| Total supply power after trim | at most 7.5 | 2.8669 | mW | typ | 2.8669 | 2.8669 | met on the schematic |
+| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 0.28505 | % | typ | 0.25398 | 1.8012 | measured on the schematic (stretch) |
+| Untrimmed second harmonic at code 0 | no limit | -44.747 | dBc | typ | -47.988 | -31.052 | measured on the schematic (stretch) |
+| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 0.26606 | % | typ sample 1 | 0.032123 | 0.83683 | measured on the schematic (stretch) |
+| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 11.475 | % | fast_hot | 11.475 | 19.832 | met on the schematic |
+| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.6704 | % | fast_hot | 9.6704 | 13.832 | met on the schematic |
+| Largest duty change between adjacent trim codes | at most 0.6 | 0.83304 | % | slow_cold | 0.42928 | 0.83304 | missed on the schematic |
+| Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | -0.57 | % | typ temp=85 vdd=1.08 sample 8 | -0.57 | 0.31 | met on the schematic |
+| Phase margin of the input buffer's resistive feedback loop | at least 60 | 88.75 | deg | fast_hot | 88.75 | 119.92 | met on the schematic |
+| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.086 | ns | sf_hot | 17.71 | 30.086 | met on the schematic |
+| Trimmed duty, model against transistors, in percentage points | at most 0.7 |  | % |  |  |  | not measured |
+| Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 |  | % |  |  |  | not measured (stretch) |
+| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Router violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured |
 
 Figures of the calibration transient (cal) and the trim bench (trim) at each corner, from the same run:
 
@@ -37,7 +62,7 @@ Figures of the calibration transient (cal) and the trim bench (trim) at each cor
 
 ![Calibration at typ](doc/cal_typ.png)
 
-The plot shows the cal run at typ of the same CI run: the trim code converging bit by bit with done rising at 0.98 us after enable, the mean of sw over four carrier periods, and sw with the load voltage after done. It was drawn by `doc/plot_cal.py` from that run's `cal.txt`.
+The plot shows the cal run at typ of the same CI run: the trim code converging bit by bit with done rising at 0.98 us after enable, the mean of sw over four carrier periods, and sw with the load voltage after done. It was drawn by `doc/plot_cal.py` from that run's `cal.txt` (`python3 doc/plot_cal.py build/signoff/dpa/spec/cal/typ/cal.txt 1.2 doc/cal_typ.png`, with matplotlib, which CI does not need).
 
 
 ## Use
@@ -76,16 +101,16 @@ make test
 
 ## CPU time
 
-Wall time of each one-thread ngspice run in the CI run named above, while eight or more runs shared the 8 cores, so the CPU time of a run is close to or below these:
+Wall time of each one-thread ngspice run in that CI run, while eight or more runs shared the 8 cores, so the CPU time of a run is close to or below these. The faults' reruns are not in the table.
 
 | Bench | Runs in CI | Minutes a run | Total minutes |
 |---|---|---|---|
-| cal (1.2 us from enable) | 5, and 1 under a planted fault | 34 | 200 |
-| trim (63 codes, 20 ns each) | 5 | 15 | 77 |
-| chain | 20 mismatch samples | 1.0 | 20 |
-| detector | 40 mismatch samples | 1.0 | 42 |
-| startup | 5, and 5 under a planted fault | 1.3 | 13 |
-| stability | 5 | 0.03 | 0.1 |
+| cal (1.2 us from enable) | 5 | 28 | 139 |
+| trim (63 codes, 20 ns each) | 5 | 13 | 65 |
+| chain | 20 mismatch samples | 0.75 | 15 |
+| detector | 40 mismatch samples | 0.87 | 35 |
+| startup | 5 | 1.0 | 5.2 |
+| stability | 5 | 0.02 | 0.1 |
 
 The whole `.ci/run` took CI_MINUTES minutes on 8 cores, against the 30 minutes aimed at. The cal run alone is about 23 CPU-minutes, four to five times its budget, because every iteration evaluates about 300 PSP transistors at a step set by the 403 MHz edges.
 
