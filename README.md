@@ -112,5 +112,5 @@ Wall time of each one-thread ngspice run in that CI run, while eight or more run
 | startup | 5 | 1.0 | 5.2 |
 | stability | 5 | 0.02 | 0.1 |
 
-The whole `.ci/run` took CI_MINUTES minutes on 8 cores, against the 30 minutes aimed at. The cal run alone is about 23 CPU-minutes, four to five times its budget, because every iteration evaluates about 300 PSP transistors at a step set by the 403 MHz edges.
+The whole `.ci/run` took 53 minutes of wall time on 8 cores (271 CPU-minutes), against the 30 minutes aimed at. About 19 of those minutes are the two planted faults, one of which reruns cal at typ. The cal run alone is about 23 CPU-minutes, four to five times its budget, because every iteration evaluates about 300 PSP transistors at a step set by the 403 MHz edges.
 

@@ -102,4 +102,4 @@ Figures from the cal, trim, detector and chain runs of CI on the schematic.
 - The supply current of the calibration blocks after done is 38 uA at typ (45 uW, cap 50 uW). Most of it is the DAC's always-on units and the 10 uA reference.
 - The detector's carrier ripple at det_p is 0.17% of VDD at fast_hot, above the 0.1% of the plan (see above).
 - The trim slope spans 0.34 to 0.54 %/code, outside the planned 0.34 to 0.48.
-- CPU time: one cal run takes about 23 CPU-minutes (budget 5), one trim run about 15 (budget 4), one detector run about 1 (budget 0.5) and one chain run about 1 (budget 0.5). A whole CI run takes about 70 minutes on 8 cores, against the 30 minutes aimed at.
+- CPU time: one cal run takes about 23 CPU-minutes (budget 5), one trim run about 15 (budget 4), one detector run about 1 (budget 0.5) and one chain run about 1 (budget 0.5). The final CI run took 53 minutes on 8 cores (a trial run took 68 while other simulations shared the cores), against the 30 minutes aimed at.
