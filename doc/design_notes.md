@@ -1,6 +1,12 @@
 # Design notes
 
-Each failure met while designing, with its cause and fix.
+Each failure met while designing, with its cause and fix. Every figure here comes from the schematic. Figures marked as CI come from the `.ci/run` on commit d5192c8. The others come from single `signoff sim` runs, or scratch copies of the benches, made on earlier versions of the cells while designing, and are not repeated in CI.
+
+## The first cal run timed out
+
+- Seen in the first cal run at typ through `signoff sim`, which stopped at the bench's 30-minute limit.
+- Cause: a 10 ps step limit on top of the steps the 403 MHz edges already force, with about 330 PSP transistors in the loop. A 250 ns slice took 37,700 time points and 116,000 iterations, and 90% of the time went into device evaluation. The maximum step turned out not to set the count, because the edges do. A 25 ps limit gave the same number of points.
+- Fix: the step limit was raised to 25 ps, the DAC was cut from 121 to 80 devices, and cal's limit was raised to 60 minutes. One cal run now takes about 23 CPU-minutes, which is still four to five times its budget.
 
 ## The SAR took two steps on each valid edge
 
@@ -86,7 +92,7 @@ Each failure met while designing, with its cause and fix.
 
 ## The trim step is too large at slow_cold (open)
 
-- Seen in the trim bench in CI (schematic): step_max_pct 0.833 at slow_cold against the 0.6% limit, 0.588 at sf_hot, 0.566 at fs_hot, 0.490 at typ and 0.429 at fast_hot. The spans pass everywhere (9.7% down at fast_hot is the smallest).
+- Seen in the trim bench in CI (commit d5192c8, schematic): step_max_pct 0.833 at slow_cold against the 0.6% limit, 0.588 at sf_hot, 0.566 at fs_hot, 0.490 at typ and 0.429 at fast_hot. The spans pass everywhere (9.7% down at fast_hot is the smallest).
 - Cause: the slope runs from 0.34 %/code (fast_hot) to 0.54 %/code (slow_cold), and it is about 25% steeper upward than downward. At slow_cold the buffer's loop gain is only 5 dB, so it does not clip and the clipped-buffer slope I_LSB R_fb / (pi a + VDD) no longer holds. The unit current comes from the fixed 10 uA reference, so it does not follow rppd, and R_fb is highest at the wcs corners. The sink mirror's full scale was 13% below the source's.
 - Attempt 1 (the design in CI): I_LSB R_fb near 7.7 mV, 5:4 sink mirror. Result above.
 - Attempt 2 (scratch runs, not in the design yet) changed three things. The buffer inverter moved to L = 0.26 um (PMOS 8 um in 4 fingers, NMOS 4 um in 2), which raises the loop gain at slow_cold from 5 to 15.9 dB, so the buffer clips there. The NMOS that feeds the PMOS unit bias was cut from 2 to 1.6 um (L 8 um), which takes I_LSB from 0.63 to 0.50 uA. The sink mirror became 1:1 at 4/2 um, so sinking and sourcing full scale are equal. Single trim runs gave spans of 13.0% up and 11.8% down with a largest step of 0.527 at slow_cold, 9.5% and 9.4% with 0.438 at fast_hot, and 12.8% and 11.9% with 0.550 at sf_hot. Startup and stability pass at all five corners. Trim at typ and fs_hot and the whole cal loop were not run on it, so it is not merged.
@@ -95,7 +101,7 @@ Each failure met while designing, with its cause and fix.
 
 ## Budgets that the runs contradict
 
-Figures from the cal, trim, detector and chain runs of CI on the schematic.
+Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on the schematic.
 
 - Output power at typ is 0.29 dBm and efficiency 37.3% (budget 0 dBm and 27%). At the 1.08 V corners the lowest is -0.94 dBm (slow_cold) and 36.1% (fast_hot). The output devices are stiffer than planned (9 to 13 ohm).
 - The driver chain takes 0.42 mW at typ and at most 0.34 mW at the 1.08 V corners (caps 0.60 and 0.48).
