@@ -5,7 +5,7 @@ Each failure met while designing, with its cause and fix. Every figure here come
 ## The first cal run timed out
 
 - Seen in the first cal run at typ through `signoff sim`, which stopped at the bench's 30-minute limit.
-- Cause: a 10 ps step limit on top of the steps the 403 MHz edges already force, with about 330 PSP transistors in the loop. A 250 ns slice took 37,700 time points and 116,000 iterations, and 90% of the time went into device evaluation. The maximum step turned out not to set the count, because the edges do. A 25 ps limit gave the same number of points.
+- Cause: a 10 ps step limit on top of the steps the 403 MHz edges already force, with about 330 PSP transistors in the loop. A 250 ns slice took 37,700 time points and 116,000 iterations, and 90% of the time went into device evaluation. Once the chain switches, the edges set the step. Over the first 250 ns, limits of 25 ps and 50 ps gave 37,700 and 36,400 points. Only in the idle time before enable did going from 10 ps to 25 ps halve the points.
 - Fix: the step limit was raised to 25 ps, the DAC was cut from 121 to 80 devices, and cal's limit was raised to 60 minutes. One cal run now takes about 23 CPU-minutes, which is still four to five times its budget.
 
 ## The SAR took two steps on each valid edge
