@@ -5,9 +5,11 @@ CELLS    := dpa_buffer dpa_dac dpa_driver dpa_output dpa_detector dpa_comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layouts logic python test cal clean
+BENCH_INCLUDES := build/benches/trim_codes.inc
 
-all: netlists layouts logic
+.PHONY: all netlists layouts logic benches python test cal loop crossed clean
+
+all: netlists layouts logic benches
 
 # LEAF NETLISTS
 # xschem exits 0 even when it leaves kit devices out, so the netlist is
@@ -38,6 +40,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
 
+# GENERATED BENCH SOURCES
+benches: $(BENCH_INCLUDES)
+
+build/benches/%.inc: benches/%.py
+	@mkdir -p build/benches
+	$(PYTHON) $< > $@
+
 # TRIM LOGIC FOR D_COSIM
 logic: build/logic/dpa_sar_cosim
 
@@ -55,16 +64,29 @@ build/python.stamp: requirements.txt
 
 # RUNS
 # The main job: the calibration transient at the typical corner.
-cal: netlists logic python
+cal: netlists logic benches python
 	signoff sim signoff/dpa.toml cal --corner typ
 
 # Own tests, then the whole sign-off of every configuration; the open items
 # are printed either way.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := signoff/dpa.toml $(wildcard signoff/dpa_*.toml)
 
-test: netlists layouts logic python
+test: netlists layouts logic benches python
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# RECORDED RUNS OUTSIDE CI
+# cal with eight mismatch samples at three corners and with en dropped once,
+# then the shortest bench of each block at the crossed corners.
+loop: all python
+	signoff sim signoff/loop.toml cal --out build/signoff/loop > build/loop.txt; \
+	status=$$?; cat build/loop.txt; exit $$status
+
+crossed: all python
+	signoff sim signoff/crossed.toml stability startup chain detector \
+	    --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0 \
+	    --out build/signoff/crossed > build/crossed.txt; \
+	status=$$?; cat build/crossed.txt; exit $$status

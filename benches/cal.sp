@@ -2,7 +2,10 @@ dpa calibration transient from enable, into the off-chip L and 50 ohm
 .include ../spice/dpa_top.spice
 .include ../spice/dpa_inductor.spice
 
-.param fc=403meg tclk=125n ten=30n
+.param fc=403meg tclk=125n ten=30n tstop=1.12u
+.param tdrop=10u drop=80n
+.csparam carrier_hz={fc}
+.csparam stop_s={tstop}
 
 * SUPPLIES, ONE PER BLOCK
 vbuf vdd_buf 0 {vdd}
@@ -17,7 +20,8 @@ rrf rf_src rf_in 50
 * CALIBRATION CLOCK, ENABLE, REFERENCE
 vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src cal_clk 100
-ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
+* en can be dropped once, for drop, at tdrop; by default that lies after the run.
+ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vdd} {tdrop} {vdd} {tdrop+200p} 0 {tdrop+drop} 0 {tdrop+drop+200p} {vdd})
 ren en_src en 100
 iref vdd_cal iref 10u
 rref vdd_cal iref 10meg
@@ -32,7 +36,9 @@ cdone done 0 20f
 .save i(vbuf) i(vdrv) i(vout) i(vcal)
 
 .control
-tran 20p 1.2u 0 25p
+let stop = stop_s
+tran 20p $&stop 0 25p
+let carrier = 0*time + carrier_hz
 let sw = v(xdut.sw)
 let sign = v(xdut.sign)
 let b4 = v(xdut.b4)
@@ -47,6 +53,6 @@ let i_out = i(vout)
 let i_cal = i(vcal)
 set wr_singlescale
 set wr_vecnames
-wrdata cal.txt v(en) v(done) sw v(load) sign b4 b3 b2 b1 b0 half i_buf i_drv i_out i_cal
+wrdata cal.txt carrier v(en) v(done) sw v(load) sign b4 b3 b2 b1 b0 half i_buf i_drv i_out i_cal
 .endc
 .end

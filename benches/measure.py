@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-CARRIER_HZ = 403e6
 LOAD_OHM = 50.0
+CARRIER_TOLERANCE = 1e-3  # record against the deck's carrier parameter
 GLITCH_S = 2e-9           # code bits of one step land within this
 UNTRIMMED_WINDOW_S = 60e-9
 SETTLE_AFTER_DONE_S = 30e-9
@@ -87,7 +87,7 @@ def average_duty(time, value, vdd, start, stop, level=None):
 
 # SPECTRUM
 
-def harmonics(time, value, start, stop, orders=(1, 2), frequency=CARRIER_HZ):
+def harmonics(time, value, start, stop, frequency, orders=(1, 2)):
     """Peak amplitudes of the given harmonics over the whole carrier periods inside [start, stop]."""
     period = 1.0 / frequency
     count = int(math.floor((stop - start) / period + 1e-6))
@@ -137,18 +137,23 @@ def code_segments(waves, vdd):
 
 
 def settled_duty(waves, vdd, segment):
+    """Duty over the second half of a code window, and its drift from the first to the second half of that."""
     start, stop, _ = segment
-    return crossing_duty(waves["time"], column(waves, "sw"), vdd / 2, (start + stop) / 2, stop)
+    time, sw = waves["time"], column(waves, "sw")
+    middle, quarter = (start + stop) / 2, (start + 3 * stop) / 4
+    early = crossing_duty(time, sw, vdd / 2, middle, quarter)
+    late = crossing_duty(time, sw, vdd / 2, quarter, stop)
+    return crossing_duty(time, sw, vdd / 2, middle, stop), late - early
 
 
 # BENCHES
 
 def trim_figures(waves, vdd):
-    duty = {}
+    duty, drift = {}, {}
     for segment in code_segments(waves, vdd):
         if segment[2] in duty:
             raise MeasureError(f"code {segment[2]:+g} appears twice in the record")
-        duty[segment[2]] = settled_duty(waves, vdd, segment)
+        duty[segment[2]], drift[segment[2]] = settled_duty(waves, vdd, segment)
     wanted = [float(code) for code in range(-31, 32)]
     if missing := [code for code in wanted if code not in duty]:
         raise MeasureError(f"the record lacks codes {missing[:4]}")
@@ -160,6 +165,7 @@ def trim_figures(waves, vdd):
         "step_min_pct": min(steps),
         "slope_pct_per_code": (duty[31.0] - duty[-31.0]) / 62,
         "duty_code0_pct": duty[0.0],
+        "drift_max_pct": max(abs(drift[code]) for code in wanted),
     }
 
 
@@ -181,11 +187,26 @@ def first_rise(time, value, level, what):
     return found[0]
 
 
+def carrier_frequency(waves, vdd, start):
+    """The deck's carrier parameter, checked against the period of sw in the record from start on."""
+    stated = column(waves, "carrier")[0]
+    if not stated > 0:
+        raise MeasureError("the carrier column holds no positive frequency")
+    rises = crossings(waves["time"], column(waves, "sw"), vdd / 2, True)
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise MeasureError("sw has fewer than two whole periods to check the carrier against")
+    measured = (len(rises) - 1) / (rises[-1] - rises[0])
+    if abs(measured / stated - 1) > CARRIER_TOLERANCE:
+        raise MeasureError(f"sw runs at {measured / 1e6:.3f} MHz, the deck states {stated / 1e6:.3f} MHz")
+    return stated
+
+
 def cal_figures(waves, vdd):
     time, sw, load = waves["time"], column(waves, "sw"), column(waves, "load")
     en_at = first_rise(time, column(waves, "en"), vdd / 2, "en")
     done_at = first_rise(time, column(waves, "done"), vdd / 2, "done")
-    if time[-1] - done_at < SETTLE_AFTER_DONE_S + 10 / CARRIER_HZ:
+    if time[-1] - done_at < SETTLE_AFTER_DONE_S:
         raise MeasureError("the record ends too soon after done")
     segments = code_segments(waves, vdd)
     first_change = segments[1][0] if len(segments) > 1 else None
@@ -194,15 +215,19 @@ def cal_figures(waves, vdd):
 
     # final state
     final_start = done_at + SETTLE_AFTER_DONE_S
+    frequency = carrier_frequency(waves, vdd, final_start)
+    period = 1.0 / frequency
     cross = crossing_duty(time, sw, vdd / 2, final_start, time[-1])
     average = average_duty(time, sw, vdd, final_start, time[-1])
-    fundamental, second = harmonics(time, load, final_start, time[-1])
+    if time[-1] - final_start < 10 * period:
+        raise MeasureError("the record ends too soon after done")
+    fundamental, second = harmonics(time, load, final_start, time[-1], frequency)
     pout = dbm(fundamental)
 
     # untrimmed, at code 0
     untrimmed_start = max(en_at, first_change - UNTRIMMED_WINDOW_S)
     untrimmed = crossing_duty(time, sw, vdd / 2, untrimmed_start, first_change)
-    untrimmed_one, untrimmed_two = harmonics(time, load, untrimmed_start, first_change)
+    untrimmed_one, untrimmed_two = harmonics(time, load, untrimmed_start, first_change, frequency)
 
     # half-unit step at done
     before = crossing_duty(time, sw, vdd / 2, done_at - STEP_WINDOW_S, done_at)
@@ -219,7 +244,6 @@ def cal_figures(waves, vdd):
     efficiency = 100.0 * (fundamental ** 2 / (2 * LOAD_OHM)) / (supply_mw / 1e3)
 
     # ready: done and output power within 1 dB of its final value
-    period = 1.0 / CARRIER_HZ
     count = int((time[-1] - en_at) / period) - 1
     grid = en_at + np.arange(64 * count) * (period / 64)
     phase = np.exp(-2j * math.pi * np.arange(64) / 64)
@@ -241,6 +265,7 @@ def cal_figures(waves, vdd):
         "untrimmed_duty_pct": untrimmed,
         "untrimmed_h2_dbc": dbc(untrimmed_one, untrimmed_two),
         "final_code": segments[-1][2],
+        "carrier_mhz": frequency / 1e6,
         "step_pct": step,
         "err_share_of_step": abs(cross - 50.0) / step if step > 0 else float("nan"),
     }

@@ -11,18 +11,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 VDD = 1.2
-PERIOD = 1 / measure.CARRIER_HZ
+CARRIER_HZ = 403e6
+PERIOD = 1 / CARRIER_HZ
 EDGE = 50e-12
 STEP = 2e-12
 
 
-def square(time, duty_pct, start=0.0):
+def square(time, duty_pct, start=0.0, period=PERIOD):
     """Trapezoid wave whose crossings at VDD/2 give exactly duty_pct."""
-    phase = np.mod(time - start, PERIOD)
-    high = duty_pct / 100 * PERIOD
+    phase = np.mod(time - start, period)
+    high = duty_pct / 100 * period
     rise = np.clip((phase + EDGE / 2) / EDGE, 0, 1)
     fall = np.clip((phase - high + EDGE / 2) / EDGE, 0, 1)
-    wrapped = np.clip((phase - PERIOD + EDGE / 2) / EDGE, 0, 1)
+    wrapped = np.clip((phase - period + EDGE / 2) / EDGE, 0, 1)
     return VDD * (rise - fall + wrapped)
 
 
@@ -42,13 +43,16 @@ def bits_for(code):
     return values
 
 
-def code_record(codes, duty_of, window=30e-9):
+def code_record(codes, duty_of, window=30e-9, late_shift=None):
     time = np.arange(0, len(codes) * window, 5e-12)
     sw = np.zeros_like(time)
     bits = {name: np.zeros_like(time) for name in ("sign", "b4", "b3", "b2", "b1", "b0", "half")}
     for index, code in enumerate(codes):
         inside = (time >= index * window) & (time < (index + 1) * window)
         sw[inside] = square(time[inside], duty_of(code))
+        if late_shift and code in late_shift:
+            late = (time >= (index + 0.75) * window) & (time < (index + 1) * window)
+            sw[late] = square(time[late], duty_of(code) + late_shift[code])
         for name, value in bits_for(code).items():
             bits[name][inside] = value
     return {"time": time, "v(sw)": sw, **{f"v({name})": value for name, value in bits.items()}}
@@ -79,9 +83,9 @@ def test_duty_needs_whole_periods():
 
 def test_harmonics_known_answer():
     time = np.arange(0, 30 * PERIOD, 5e-12)
-    omega = 2 * math.pi * measure.CARRIER_HZ
+    omega = 2 * math.pi * CARRIER_HZ
     wave = 0.3 * np.sin(omega * time) + 0.03 * np.cos(2 * omega * time + 0.4)
-    one, two = measure.harmonics(time, wave, 3 * PERIOD, time[-1])
+    one, two = measure.harmonics(time, wave, 3 * PERIOD, time[-1], CARRIER_HZ)
     assert one == pytest.approx(0.3, rel=1e-3)
     assert two == pytest.approx(0.03, rel=1e-2)
     assert measure.dbc(one, two) == pytest.approx(-20.0, abs=0.05)
@@ -109,6 +113,19 @@ def test_trim_picks_the_largest_step_either_side(wide_side, tmp_path):
     assert figures["slope_pct_per_code"] == pytest.approx(0.4 + 0.3 / 62, abs=0.002)
 
 
+@pytest.mark.parametrize("shifts", [{5: 0.08, -20: -0.03}, {5: 0.03, -20: -0.08}])
+def test_trim_reports_the_largest_drift_within_a_window(shifts, tmp_path):
+    record = code_record(trim_codes(), lambda code: 50.0 + 0.4 * code, late_shift=shifts)
+    figures = measure.trim_figures(measure.read_waveforms(write(tmp_path / "trim.txt", record)), VDD)
+    assert figures["drift_max_pct"] == pytest.approx(0.08, abs=0.005)
+
+
+def test_trim_settled_windows_show_no_drift(tmp_path):
+    record = code_record(trim_codes(), lambda code: 50.0 + 0.4 * code)
+    figures = measure.trim_figures(measure.read_waveforms(write(tmp_path / "trim.txt", record)), VDD)
+    assert figures["drift_max_pct"] < 0.002
+
+
 def test_trim_with_the_sign_reversed_spans_negative(tmp_path):
     waves = measure.read_waveforms(write(tmp_path / "trim.txt", code_record(trim_codes(), lambda code: 50.0 - 0.4 * code)))
     figures = measure.trim_figures(waves, VDD)
@@ -125,15 +142,18 @@ def test_trim_with_a_code_missing_fails(tmp_path):
 
 # CAL
 
-def cal_record(untrimmed_pct, final_pct, done_at=400e-9, stop=560e-9):
+def cal_record(untrimmed_pct, final_pct, done_at=400e-9, stop=560e-9, frequency=CARRIER_HZ, stated=None):
     time = np.arange(0, stop, STEP)
     en = np.where(time > 10e-9, VDD, 0.0)
     done = np.where(time > done_at, VDD, 0.0)
     codes = np.select([time < 200e-9, time < done_at], [0.0, -3.0], -2.5)
-    sw = np.where(codes == 0.0, square(time, untrimmed_pct), np.where(codes == -3.0, square(time, final_pct + 0.6), square(time, final_pct)))
-    omega = 2 * math.pi * measure.CARRIER_HZ
+    period = 1 / frequency
+    sw = np.where(codes == 0.0, square(time, untrimmed_pct, period=period),
+                  np.where(codes == -3.0, square(time, final_pct + 0.6, period=period), square(time, final_pct, period=period)))
+    omega = 2 * math.pi * frequency
     load = np.where(time > 20e-9, 0.3 * np.sin(omega * time) + 0.003 * np.sin(2 * omega * time), 0.0)
-    columns = {"time": time, "en": en, "done": done, "sw": sw, "load": load}
+    carrier = np.full_like(time, frequency if stated is None else stated)
+    columns = {"time": time, "carrier": carrier, "en": en, "done": done, "sw": sw, "load": load}
     for code in (0.0, -3.0, -2.5):
         for name, value in bits_for(code).items():
             columns.setdefault(name, np.zeros_like(time))[codes == code] = value
@@ -155,6 +175,30 @@ def test_cal_known_answer(tmp_path):
     assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert figures["ready_us"] == pytest.approx(0.39, abs=0.01)
     assert figures["final_code"] == -2.5
+
+
+def test_cal_at_the_top_of_the_band(tmp_path):
+    waves = measure.read_waveforms(write(tmp_path / "cal.txt", cal_record(53.0, 50.3, frequency=405e6)))
+    figures = measure.cal_figures(waves, VDD)
+    assert figures["carrier_mhz"] == pytest.approx(405.0)
+    assert figures["pout_dbm"] == pytest.approx(measure.dbm(0.3), abs=0.01)
+    assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["ready_us"] == pytest.approx(0.39, abs=0.01)
+    assert figures["duty_err_pct"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("record_hz, stated_hz", [(405e6, 403e6), (403e6, 405e6), (403e6, 403.5e6)])
+def test_cal_with_a_carrier_unlike_the_deck_fails(record_hz, stated_hz, tmp_path):
+    columns = cal_record(53.0, 50.3, frequency=record_hz, stated=stated_hz)
+    with pytest.raises(measure.MeasureError, match="MHz"):
+        measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
+
+
+def test_cal_without_the_carrier_column_fails(tmp_path):
+    columns = cal_record(53.0, 50.3)
+    del columns["carrier"]
+    with pytest.raises(measure.MeasureError, match="carrier"):
+        measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
 
 
 def test_cal_error_below_fifty_is_positive(tmp_path):
