@@ -76,22 +76,22 @@ C {lab_pin.sym} 420 -330 2 0 {name=l37 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 380 -360 0 0 {name=l38 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 420 -360 2 0 {name=l39 sig_type=std_logic lab=vss}
 T {long, latch offset below 1 mV} 470 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=MINP l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=MINP1 l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -250 2 0 {name=l40 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 -190 2 0 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -220 0 0 {name=l42 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -220 2 0 {name=l43 sig_type=std_logic lab=vss}
-T {offset sigma about 2.3 mV} 70 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -220 0 0 {name=MINN l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.04p ad=1.14p ps=13.36u pd=6.76u
+T {cross-quad unit with MINP2, offset sigma about 2.3 mV} 70 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -220 0 0 {name=MINN1 l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -250 2 0 {name=l44 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 420 -190 2 0 {name=l45 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -220 0 0 {name=l46 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -220 2 0 {name=l47 sig_type=std_logic lab=vss}
-T {offset sigma about 2.3 mV} 470 -200 0 0 0.15 0.15 {}
+T {cross-quad unit with MINN2, offset sigma about 2.3 mV} 470 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MTAIL l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -101,21 +101,21 @@ C {lab_pin.sym} 180 -60 0 0 {name=l50 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 220 -60 2 0 {name=l51 sig_type=std_logic lab=vss}
 T {weak tail, integrates over RF periods} 270 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=CIP1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -330 2 0 {name=l52 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -300 -270 2 0 {name=l53 sig_type=std_logic lab=vss}
-T {integration averages 403 MHz ripple} -230 -280 0 0 0.15 0.15 {}
+C {lab_pin.sym} -300 -330 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 -270 2 0 {name=l53 sig_type=std_logic lab=dp}
+T {integration averages 403 MHz ripple, top plate on vss} -230 -280 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=CIP2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -230 2 0 {name=l54 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -300 -170 2 0 {name=l55 sig_type=std_logic lab=vss}
-T {integration averages 403 MHz ripple} -230 -180 0 0 0.15 0.15 {}
+C {lab_pin.sym} -300 -230 2 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 -170 2 0 {name=l55 sig_type=std_logic lab=dp}
+T {integration averages 403 MHz ripple, top plate on vss} -230 -180 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=CIN1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -330 2 0 {name=l56 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 700 -270 2 0 {name=l57 sig_type=std_logic lab=vss}
-T {integration averages 403 MHz ripple} 770 -280 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -330 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 -270 2 0 {name=l57 sig_type=std_logic lab=dn}
+T {integration averages 403 MHz ripple, top plate on vss} 770 -280 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CIN2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -230 2 0 {name=l58 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 700 -170 2 0 {name=l59 sig_type=std_logic lab=vss}
-T {integration averages 403 MHz ripple} 770 -180 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -230 2 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 -170 2 0 {name=l59 sig_type=std_logic lab=dn}
+T {integration averages 403 MHz ripple, top plate on vss} 770 -180 0 0 0.15 0.15 {}
 T {LOW THRESHOLD INVERTERS} 1000 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -780 0 0 {name=MSPP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -316,15 +316,141 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -780 0 0 {name=MVP l=0.5u w=0.3u ng=1 m=1 mo
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3420 -810 2 0 {name=l156 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3420 -750 2 0 {name=l157 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 3420 -750 2 0 {name=l157 sig_type=std_logic lab=decided}
 C {lab_pin.sym} 3380 -780 0 0 {name=l158 sig_type=std_logic lab=waiting}
 C {lab_pin.sym} 3420 -780 2 0 {name=l159 sig_type=std_logic lab=vdd}
-T {long, valid trails out} 3470 -760 0 0 0.15 0.15 {}
+T {long, decided trails out} 3470 -760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -660 0 0 {name=MVN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3420 -690 2 0 {name=l160 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 3420 -690 2 0 {name=l160 sig_type=std_logic lab=decided}
 C {lab_pin.sym} 3420 -630 2 0 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3380 -660 0 0 {name=l162 sig_type=std_logic lab=waiting}
 C {lab_pin.sym} 3420 -660 2 0 {name=l163 sig_type=std_logic lab=vss}
-T {long, valid trails out} 3470 -640 0 0 0.15 0.15 {}
+T {long, decided trails out} 3470 -640 0 0 0.15 0.15 {}
+T {VALID DELAY} 3800 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -780 0 0 {name=MD1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3820 -810 2 0 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 -750 2 0 {name=l202 sig_type=std_logic lab=late_1}
+C {lab_pin.sym} 3780 -780 0 0 {name=l203 sig_type=std_logic lab=decided}
+C {lab_pin.sym} 3820 -780 2 0 {name=l204 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -660 0 0 {name=MD1N l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3820 -690 2 0 {name=l205 sig_type=std_logic lab=late_1}
+C {lab_pin.sym} 3820 -630 2 0 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3780 -660 0 0 {name=l207 sig_type=std_logic lab=decided}
+C {lab_pin.sym} 3820 -660 2 0 {name=l208 sig_type=std_logic lab=vss}
+T {long, slow fall sets the delay} 3870 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -780 0 0 {name=MD2P l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4220 -810 2 0 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -750 2 0 {name=l210 sig_type=std_logic lab=late_2}
+C {lab_pin.sym} 4180 -780 0 0 {name=l211 sig_type=std_logic lab=late_1}
+C {lab_pin.sym} 4220 -780 2 0 {name=l212 sig_type=std_logic lab=vdd}
+T {long, slow rise sets the delay} 4270 -760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -660 0 0 {name=MD2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4220 -690 2 0 {name=l213 sig_type=std_logic lab=late_2}
+C {lab_pin.sym} 4220 -630 2 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 -660 0 0 {name=l215 sig_type=std_logic lab=late_1}
+C {lab_pin.sym} 4220 -660 2 0 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -780 0 0 {name=MD3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4620 -810 2 0 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4620 -750 2 0 {name=l218 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 4580 -780 0 0 {name=l219 sig_type=std_logic lab=late_2}
+C {lab_pin.sym} 4620 -780 2 0 {name=l220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -660 0 0 {name=MD3N l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4620 -690 2 0 {name=l221 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 4620 -630 2 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 -660 0 0 {name=l223 sig_type=std_logic lab=late_2}
+C {lab_pin.sym} 4620 -660 2 0 {name=l224 sig_type=std_logic lab=vss}
+T {long, slow fall sets the delay} 4670 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -780 0 0 {name=MVP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5020 -810 2 0 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -750 2 0 {name=l226 sig_type=std_logic lab=valid_m}
+C {lab_pin.sym} 4980 -780 0 0 {name=l227 sig_type=std_logic lab=waiting}
+C {lab_pin.sym} 5020 -780 2 0 {name=l228 sig_type=std_logic lab=vdd}
+T {nor, valid falls at once} 5070 -760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -660 0 0 {name=MVP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5020 -690 2 0 {name=l229 sig_type=std_logic lab=valid_m}
+C {lab_pin.sym} 5020 -630 2 0 {name=l230 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 4980 -660 0 0 {name=l231 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 5020 -660 2 0 {name=l232 sig_type=std_logic lab=vdd}
+T {nor, valid falls at once} 5070 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -500 0 0 {name=MVN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5020 -530 2 0 {name=l233 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 5020 -470 2 0 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 -500 0 0 {name=l235 sig_type=std_logic lab=waiting}
+C {lab_pin.sym} 5020 -500 2 0 {name=l236 sig_type=std_logic lab=vss}
+T {nor, valid falls at once} 5070 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -380 0 0 {name=MVN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5020 -410 2 0 {name=l237 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 5020 -350 2 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 -380 0 0 {name=l239 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 5020 -380 2 0 {name=l240 sig_type=std_logic lab=vss}
+T {nor, valid falls at once} 5070 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MINP2 l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 50 2 0 {name=l261 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 20 110 2 0 {name=l262 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 80 0 0 {name=l263 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 80 2 0 {name=l264 sig_type=std_logic lab=vss}
+T {cross-quad unit with MINP1} 70 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=MINN2 l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 50 2 0 {name=l265 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 420 110 2 0 {name=l266 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 380 80 0 0 {name=l267 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 420 80 2 0 {name=l268 sig_type=std_logic lab=vss}
+T {cross-quad unit with MINN1} 470 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 220 0 0 {name=MDUM1 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -80 190 2 0 {name=l269 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 250 2 0 {name=l270 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 220 0 0 {name=l271 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 220 2 0 {name=l272 sig_type=std_logic lab=vss}
+T {dummy at a row end of the quad} -30 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 340 0 0 {name=MDUM2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 310 2 0 {name=l273 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 370 2 0 {name=l274 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 340 0 0 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 340 2 0 {name=l276 sig_type=std_logic lab=vss}
+T {dummy at a row end of the quad} 170 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 0 {name=MDUM3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 190 2 0 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 250 2 0 {name=l278 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 220 0 0 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 220 2 0 {name=l280 sig_type=std_logic lab=vss}
+T {dummy at a row end of the quad} 570 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=MDUM4 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 310 2 0 {name=l281 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 370 2 0 {name=l282 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 340 0 0 {name=l283 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 340 2 0 {name=l284 sig_type=std_logic lab=vss}
+T {dummy at a row end of the quad} 770 360 0 0 0.15 0.15 {}
