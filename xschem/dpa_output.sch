@@ -30,7 +30,8 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CSH model=cap_cmim w=43u l=43u m=1 sp
 C {lab_pin.sym} 500 -30 2 0 {name=l15 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 500 30 2 0 {name=l16 sig_type=std_logic lab=vss}
 T {sw total near 3 pF with drains} 590 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CB model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 170 2 0 {name=l17 sig_type=std_logic lab=rf_out}
-C {lab_pin.sym} 500 230 2 0 {name=l18 sig_type=std_logic lab=sw}
-T {DC block about 20 pF} 590 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CB model=cap_cmim w=66.37u l=66.37u m=3 spiceprefix=X}
+C {lab_pin.sym} 500 170 2 0 {name=l17 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 500 230 2 0 {name=l18 sig_type=std_logic lab=rf_out}
+T {DC block about 20 pF, three units under the PCell's 8 pF
+top plate on sw, so the bottom plate's substrate load is on rf_out} 590 190 0 0 0.2 0.2 {}
