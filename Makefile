@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 BENCH_INCLUDES := build/benches/trim_codes.inc
 
-.PHONY: all netlists layouts logic benches python test cal loop crossed clean
+.PHONY: all netlists layouts layout-plots logic benches python test cal loop crossed clean
 
 all: netlists layouts logic benches
 
@@ -39,6 +39,11 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
+
+# Small pictures of the drawn cells for doc/, with the Python that has klayout.
+PYTHON_EXE ?= python3
+layout-plots: layouts
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # GENERATED BENCH SOURCES
 benches: $(BENCH_INCLUDES)

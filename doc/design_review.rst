@@ -4,7 +4,11 @@ Design review
 The plan was read by reviewers who had no part in it, working from the
 specification and the plan alone, by hand arithmetic and without simulation.
 Each finding below was fixed in the plan before design work started, and no
-requirement was eased. A second reading of the plan added S1 and S2.
+requirement was eased. A second reading of the plan added S1 and S2. The first
+whole circuit was then read as a netlist and a set of benches, its cal
+transient was rerun at typ and at slow_cold with four mismatch samples, and
+the plan for the drawn core, the model and the logic was read by one more
+reviewer. That reading added T1 to T7.
 
 The last column says which test or run covers the finding and whether it
 exists yet. Items that do not exist yet are listed in ``signoff/pending``.
@@ -116,3 +120,71 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        ``signoff sim`` gave 0.37 ns (fast_hot) to 0.58 ns (fs_hot). A row
        that holds the lead at every corner in CI, and the SDC input delay:
        not built (flow).
+   * - T1
+     - One cal run took 30 CPU-minutes at typ (147,856 time points in 1.2 us
+       at reltol 1e-4). A model bench that ran cal again at every corner,
+       and a fault on a model row, would take CI to about 115 minutes.
+     - high
+     - The cal bench becomes the one command bench that runs the model's
+       block runs, the cal transient and the model, and prints
+       ``model_gap_pct``. cal and trim each at most 10 CPU-minutes before
+       the model's block runs.
+     - CPU_STATE_T1
+   * - T2
+     - With cmp's input delay set to the measured lead against valid, STA
+       launches at one valid edge and checks setup at the next, 125 ns
+       later, so the slack reads near 124 ns whatever the path.
+     - high
+     - The maximum input delay of cmp is the valid period less the
+       dpa_comparator row's limit (1 ns), the minimum is the period less the
+       largest lead measured, and cmp is kept out of hold repair.
+     - The flow's setup and hold rows: not built (flow). The rule is written
+       into the ``flow`` row of ``signoff/pending``.
+   * - T3
+     - The planned model fault moved the model and the transistors together,
+       so model_agreement stayed near zero and the fault was not caught.
+     - high
+     - The fault moves a parameter that the model takes (for example one
+       divider segment drawn 10% long, about 1.2% of detector offset) and
+       names a short binding transistor row.
+     - The fault itself in CI: not built (model). The rule is written into
+       the ``fault_model`` row of ``signoff/pending``.
+   * - T4
+     - model_mc runs at slow_cold with no signoff samples, so its header
+       holds nominal devices and twenty fixed-seed runs are identical. The
+       spreads are zero and the row prints 100%.
+     - medium
+     - The bench switches in the kit's mismatch sections with its own fixed
+       seeds, runs at least 10 detector and 10 chain samples, and fails if
+       their spreads are zero.
+     - The bench's own check on the spreads: not built (model). The rule is
+       written into the ``model`` row of ``signoff/pending``.
+   * - T5
+     - Output power barely moves with extra capacitance at sw (under 0.1 dB
+       for 1 pF), while 1 pF costs about 0.44 mW. A layout ten times over
+       its sw budget passes every row.
+     - medium
+     - dpa_output is judged on the stage's own drain efficiency at a fixed
+       kit-buffered drive, at least the worst schematic figure less 1 point.
+     - OUTPUT_STATE_T5
+   * - T6
+     - A cal run with the carrier at 405 MHz trimmed correctly, but the
+       measurement's Fourier window and ready grid were fixed at 403 MHz,
+       so it read the output power 1.3 dB low and the ready time 0.18 us
+       late.
+     - medium
+     - The carrier frequency is a deck parameter written into the record,
+       and the measurement takes the period from sw and fails if it differs
+       from the parameter by more than 0.1%.
+     - ``tests/test_measure.py``: a known-answer cal record at 405 MHz, and
+       records whose carrier differs from the stated one by 0.5% and 0.12%,
+       which must fail: exists, passing.
+   * - T7
+     - valid rose 0.37 to 0.58 ns after cmp settled, while the routed path
+       from cmp to the flops takes about 0.4 to 0.6 ns at the slow corner,
+       so a bit could store the old decision.
+     - high
+     - valid is delayed inside the comparator so that cmp leads by at least
+       1 ns at every corner.
+     - COMPARATOR_STATE_T7
+

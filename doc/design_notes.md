@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while designing, with its cause and fix. Every figure here comes from the schematic. Figures marked as CI come from the `.ci/run` on commit d5192c8. The others come from single `signoff sim` runs, or scratch copies of the benches, made on earlier versions of the cells while designing, and are not repeated in CI.
+Each failure met while designing, with its cause and fix. Figures come from the schematic unless a note says extracted. Figures marked as CI come from the `.ci/run` named in the note. The others come from single `signoff sim` or `signoff run` invocations, or scratch copies of the benches, made while designing, and are not repeated in CI.
 
 ## The first cal run timed out
 
@@ -109,3 +109,31 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - The detector's carrier ripple at det_p is 0.17% of VDD at fast_hot, above the 0.1% of the plan (see above).
 - The trim slope spans 0.34 to 0.54 %/code, outside the planned 0.34 to 0.48.
 - CPU time: one cal run takes about 23 CPU-minutes (budget 5), one trim run about 15 (budget 4), one detector run about 1 (budget 0.5) and one chain run about 1 (budget 0.5). The final CI run took 53 minutes on 8 cores (a trial run took 68 while other simulations shared the cores), against the 30 minutes aimed at.
+
+## The comparator's valid led cmp by too little
+
+- Seen in the detector bench (schematic, single runs): cmp led valid by 0.47, 0.65 and 0.39 ns at typ, slow_cold and fast_hot, while the routed path from cmp to the SAR's flops needs about 0.4 to 0.6 ns at the slow corner.
+- Fix: the long-L inverter after the AOI now drives an inner node, three inverters whose slow device is 0.3/1.6 um delay it, and valid is a NOR of the AOI output and the delayed node. Only valid's rise is delayed, and it falls as soon as the next reset starts.
+- Result: 1.83 to 2.30 ns on the schematic and 2.37 to 3.15 ns extracted at typ, slow_cold and fast_hot (`signoff run signoff/dpa_comparator.toml`). The detector bench at typ still gives an offset of 0.01%. With L = 2 um in the chain the extracted lead reached 3.11 ns at fast_hot, which wastes decision time, so L was cut to 1.6 um.
+
+## The comparator's twin nets differed after the first drawing
+
+- Seen in the extracted comparator: dp and dn differed by 0.38 fF, because dn ran beside inp under the input quad, and xp and xn by 0.31 fF, because only xp ran beside the clock.
+- Fix: the tracks under the quad run inp, dp, dn, inn, and a second clock track runs beside xn. The differences are now 0.175 fF and 0.007 fF (budget 0.5 fF).
+
+## The output stage's sw spine carried 149 fF of wiring
+
+- Seen in the first extraction of dpa_output: 149 fF at sw against the 100 fF budget, mostly sidewall coupling between the interleaved source and drain strips (about 150 aF per um on each metal).
+- Fix: each strip's vias stack over its own half only, with no full-length Metal2, contacts and Metal1 cover 90% of each strip, and an 8 um Metal3 spine runs between the devices. sw now carries 94.6 fF of wiring.
+
+## The DC block is drawn as three units past the generator's default size
+
+- The Magic generator limits cap_cmim to 30 um and the kit's KLayout cell to 8 pF, while the DRC deck has no maximum. Sixteen 30 um units would put about 110 fF of plate-edge fringe on sw, so CB is three 66.37 um units (6.6 pF each, 19.86 pF in all) with their top plates merged at the minimum spacing and on sw.
+
+## The output stage's efficiency row first missed on the extracted layout
+
+- Seen in `signoff run signoff/dpa_output.toml`: the extracted drain efficiency was 44.47% at typ and 44.21% at fast_hot against a first limit of 44.48%.
+- Cause: that limit came from schematic runs of the stage with no wire loads at all, while every other schematic figure of the project carries the top level's estimated loads. The extraction adds 118 fF from CB's bottom plates to the substrate at rf_out (about 1.1 points at fast_hot), 94.6 fF at sw (about 0.2 points net of the gate-side wiring), and the kit's post-layout device switch (about 0.4 points).
+- Fix: the reference was taken again on the schematic with the top level's estimated 30 fF at sw and 60 fF at rf_out (44.81%, 47.14% and 44.69% at typ, slow_cold and fast_hot), and the row's limit is the worst of these less one point, 43.69%. A layout 1 pF over its sw budget would still fail it by several points.
+- The bottom-plate capacitance follows CB's area, so no drawing removes it. Turning CB over puts it on sw instead and gave 44.18% at fast_hot.
+
