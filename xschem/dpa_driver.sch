@@ -98,22 +98,22 @@ C {lab_pin.sym} 1620 -70 2 0 {name=l48 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1580 -100 0 0 {name=l49 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1620 -100 2 0 {name=l50 sig_type=std_logic lab=vdd}
 T {fast gp rise, PMOS off first} 1690 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M4PN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M4PN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.7p ad=0.95p ps=11.36u pd=5.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 -30 2 0 {name=l51 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1620 30 2 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l53 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1620 0 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {slow gp fall, sets dead time} 1690 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M4NP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {slow gp fall, sets dead time at sw rise} 1690 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M4NP l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.85p ad=0.85p ps=5.68u pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 170 2 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 230 2 0 {name=l56 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1580 200 0 0 {name=l57 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1620 200 2 0 {name=l58 sig_type=std_logic lab=vdd}
-T {slow gn rise, sets dead time} 1690 190 0 0 0.2 0.2 {}
+T {slow gn rise, sets dead time at sw fall} 1690 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M4NN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
