@@ -212,3 +212,16 @@ C {sg13g2_pr/cap_cmim.sym} 1950 200 0 0 {name=CN2 model=cap_cmim w=6.3u l=6.3u m
 C {lab_pin.sym} 1950 170 2 0 {name=l103 sig_type=std_logic lab=det_n}
 C {lab_pin.sym} 1950 230 2 0 {name=l104 sig_type=std_logic lab=vss}
 T {one unit plus comparator gate} 2020 220 0 0 0.15 0.15 {}
+T {DUMMIES} 2200 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2200 -600 0 0 {name=RDUM1 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -630 2 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 -570 2 0 {name=l106 sig_type=std_logic lab=vss}
+T {ends of the filter row} 2270 -580 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2200 -500 0 0 {name=RDUM2 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -530 2 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 -470 2 0 {name=l108 sig_type=std_logic lab=vss}
+T {between filters and divider} 2270 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2200 -400 0 0 {name=RDUM3 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -430 2 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 -370 2 0 {name=l110 sig_type=std_logic lab=vss}
+T {end of the divider row} 2270 -380 0 0 0.15 0.15 {}
