@@ -39,13 +39,10 @@ xout vdd_out 0 gp gn sw rf_out dpa_output
 xdet vdd_cal 0 en sw det_p det_n dpa_detector
 
 * ESTIMATED WIRE LOADS
+* Nets inside the drawn cells (gp, gn, sw, det_p, det_n) come from their
+* extraction. rf_out keeps its route to the pad.
 cw_buf_out buf_out 0 4f
-cw_gp gp 0 25f
-cw_gn gn 0 15f
-cw_sw sw 0 30f
 cw_inj inj 0 6f
-cw_det_p det_p 0 4f
-cw_det_n det_n 0 4f
 cw_rf_out rf_out 0 60f
 
 * OFF-CHIP INDUCTOR AND LOAD

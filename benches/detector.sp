@@ -33,8 +33,6 @@ xdet vdd 0 en sw det_p det_n dpa_detector
 xcmp vdd 0 clk det_p det_n out valid dpa_comparator
 
 * WIRE LOADS AND NEXT STAGES
-Cwp det_p 0 2f
-Cwn det_n 0 2f
 Cwo out 0 3f
 Cwv valid 0 3f
 xout out_load out vdd 0 sg13g2_buf_1

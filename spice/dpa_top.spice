@@ -49,13 +49,10 @@ xcmp_en_buf cmp_en cmp_en_l vdd_cal vss sg13g2_buf_1
 .model dpa_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/dpa_sar_cosim"] delay=50p
 
 * ESTIMATED WIRE LOADS
+* Nets inside the drawn cells (gp, gn, sw, det_p, det_n) come from their
+* extraction. rf_out keeps its route to the pad.
 cw_buf_out buf_out vss 4f
-cw_gp gp vss 25f
-cw_gn gn vss 15f
-cw_sw sw vss 30f
 cw_inj inj vss 6f
-cw_det_p det_p vss 4f
-cw_det_n det_n vss 4f
 cw_cmp_clk cmp_clk vss 5f
 cw_rf_out rf_out vss 60f
 cw_en en_a vss 20f
