@@ -73,13 +73,23 @@ cal: netlists logic benches python
 	signoff sim signoff/dpa.toml cal --corner typ
 
 # Own tests, then the whole sign-off of every configuration; the open items
-# are printed either way.
-CONFIGS := signoff/dpa.toml $(wildcard signoff/dpa_*.toml)
+# are printed either way. The drawn cells' own configurations are short, so
+# they run beside the long one, on one core each, and print after it.
+CELL_CONFIGS := $(wildcard signoff/dpa_*.toml)
 
 test: netlists layouts logic benches python
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/cells; status=0; \
+	for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config -j 1 > build/cells/$$name.log 2>&1; echo $$? > build/cells/$$name.status ) & \
+	done; \
+	echo "== signoff run signoff/dpa.toml"; signoff run signoff/dpa.toml -j 6 || status=1; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo; echo "== signoff run $$config"; cat build/cells/$$name.log; \
+	    test "$$(cat build/cells/$$name.status)" = 0 || status=1; \
 	done; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -3,7 +3,7 @@
 import sys
 
 START_NS = 80.0        # code 0, start-up of the bias and the buffer
-WINDOW_NS = 30.0       # every other code
+WINDOW_NS = 40.0       # every other code
 SINK_START_NS = 120.0  # code -1, the sink mirror starts from no current
 EDGE_NS = 0.1
 BITS = ("sign", "b4", "b3", "b2", "b1", "b0")

@@ -22,16 +22,16 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Riso w=0.5e-6 l=9.5e-6 model=rppd body=vs
 C {lab_pin.sym} 600 -30 0 1 {name=l11 sig_type=std_logic lab=inj}
 C {lab_pin.sym} 600 30 0 1 {name=l12 sig_type=std_logic lab=gate}
 T {about 5 kohm isolates DAC capacitance} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mp l=0.26u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.18p ad=2.28p ps=20.12u pd=13.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 270 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 330 0 1 {name=l14 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 300 0 0 {name=l15 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {trip point near mid-supply} 60 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {twice minimum L for loop gain at slow_cold; ratio centres the duty} 60 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mn l=0.26u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.85p ad=0.475p ps=6.36u pd=3.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 470 0 1 {name=l17 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 530 0 1 {name=l18 sig_type=std_logic lab=foot}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 670 0 1 {name=l21 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 730 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 700 0 0 {name=l23 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 700 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {four times Mn so it barely degenerates} 60 740 0 0 0.2 0.2 {}
+T {over three times Mn so it barely degenerates} 60 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mpull l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -153,8 +153,8 @@ C {lab_pin.sym} 120 -270 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 -300 0 0 {name=l87 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 120 -300 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {holds the bias off when disabled} 160 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=Mnpb l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=Mnpb l=8u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.544p ad=0.544p ps=3.88u pd=3.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -330 0 1 {name=l89 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 -270 0 1 {name=l90 sig_type=std_logic lab=vss}
@@ -177,224 +177,42 @@ C {lab_pin.sym} 720 -270 0 1 {name=l98 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 680 -300 0 0 {name=l99 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 -300 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {holds the units off when disabled} 760 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 100 0 0 {name=Mub0_0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 100 0 0 {name=Mub0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 70 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 130 0 1 {name=l102 sig_type=std_logic lab=cell_b0}
 C {lab_pin.sym} -320 100 0 0 {name=l103 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -280 100 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {unit, long for matching} -240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 100 0 0 {name=Mub1_0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {unit, long for matching; each bit is 2^k fingers of it} -240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 100 0 0 {name=Mub1 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -130 70 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -130 130 0 1 {name=l106 sig_type=std_logic lab=cell_b1}
 C {lab_pin.sym} -170 100 0 0 {name=l107 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -130 100 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mub1_1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 70 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 130 0 1 {name=l110 sig_type=std_logic lab=cell_b1}
-C {lab_pin.sym} -20 100 0 0 {name=l111 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 20 100 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 100 0 0 {name=Mub2_0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 100 0 0 {name=Mub2 l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 170 70 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 170 130 0 1 {name=l114 sig_type=std_logic lab=cell_b2}
 C {lab_pin.sym} 130 100 0 0 {name=l115 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 170 100 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=Mub2_1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 70 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 130 0 1 {name=l118 sig_type=std_logic lab=cell_b2}
-C {lab_pin.sym} 280 100 0 0 {name=l119 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 320 100 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=Mub2_2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 470 70 0 1 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 470 130 0 1 {name=l122 sig_type=std_logic lab=cell_b2}
-C {lab_pin.sym} 430 100 0 0 {name=l123 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 470 100 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mub2_3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 70 0 1 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 130 0 1 {name=l126 sig_type=std_logic lab=cell_b2}
-C {lab_pin.sym} 580 100 0 0 {name=l127 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 620 100 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 100 0 0 {name=Mub3_0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 100 0 0 {name=Mub3 l=4u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.82p ad=1.52p ps=13.64u pd=11.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 770 70 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 770 130 0 1 {name=l130 sig_type=std_logic lab=cell_b3}
 C {lab_pin.sym} 730 100 0 0 {name=l131 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 770 100 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=Mub3_1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 70 0 1 {name=l133 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 130 0 1 {name=l134 sig_type=std_logic lab=cell_b3}
-C {lab_pin.sym} 880 100 0 0 {name=l135 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 920 100 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 100 0 0 {name=Mub3_2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1070 70 0 1 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1070 130 0 1 {name=l138 sig_type=std_logic lab=cell_b3}
-C {lab_pin.sym} 1030 100 0 0 {name=l139 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1070 100 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=Mub3_3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 70 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 130 0 1 {name=l142 sig_type=std_logic lab=cell_b3}
-C {lab_pin.sym} 1180 100 0 0 {name=l143 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1220 100 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 100 0 0 {name=Mub3_4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1370 70 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1370 130 0 1 {name=l146 sig_type=std_logic lab=cell_b3}
-C {lab_pin.sym} 1330 100 0 0 {name=l147 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1370 100 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=Mub3_5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 70 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 130 0 1 {name=l150 sig_type=std_logic lab=cell_b3}
-C {lab_pin.sym} 1480 100 0 0 {name=l151 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1520 100 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 100 0 0 {name=Mub3_6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1670 70 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1670 130 0 1 {name=l154 sig_type=std_logic lab=cell_b3}
-C {lab_pin.sym} 1630 100 0 0 {name=l155 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1670 100 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=Mub3_7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 70 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 130 0 1 {name=l158 sig_type=std_logic lab=cell_b3}
-C {lab_pin.sym} 1780 100 0 0 {name=l159 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1820 100 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 100 0 0 {name=Mub4_0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 100 0 0 {name=Mub4 l=4u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.34p ad=3.04p ps=24.68u pd=22.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1970 70 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1970 130 0 1 {name=l162 sig_type=std_logic lab=cell_b4}
 C {lab_pin.sym} 1930 100 0 0 {name=l163 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1970 100 0 1 {name=l164 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mub4_1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 70 0 1 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 130 0 1 {name=l166 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 2080 100 0 0 {name=l167 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2120 100 0 1 {name=l168 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 100 0 0 {name=Mub4_2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2270 70 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2270 130 0 1 {name=l170 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 2230 100 0 0 {name=l171 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2270 100 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=Mub4_3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 70 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 130 0 1 {name=l174 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 2380 100 0 0 {name=l175 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2420 100 0 1 {name=l176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 100 0 0 {name=Mub4_4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2570 70 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2570 130 0 1 {name=l178 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 2530 100 0 0 {name=l179 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2570 100 0 1 {name=l180 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 100 0 0 {name=Mub4_5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2720 70 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 130 0 1 {name=l182 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 2680 100 0 0 {name=l183 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2720 100 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2850 100 0 0 {name=Mub4_6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2870 70 0 1 {name=l185 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2870 130 0 1 {name=l186 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 2830 100 0 0 {name=l187 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2870 100 0 1 {name=l188 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=Mub4_7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3020 70 0 1 {name=l189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 130 0 1 {name=l190 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 2980 100 0 0 {name=l191 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3020 100 0 1 {name=l192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3150 100 0 0 {name=Mub4_8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3170 70 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3170 130 0 1 {name=l194 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 3130 100 0 0 {name=l195 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3170 100 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=Mub4_9 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 70 0 1 {name=l197 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3320 130 0 1 {name=l198 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 3280 100 0 0 {name=l199 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3320 100 0 1 {name=l200 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3450 100 0 0 {name=Mub4_10 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3470 70 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3470 130 0 1 {name=l202 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 3430 100 0 0 {name=l203 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3470 100 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=Mub4_11 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3620 70 0 1 {name=l205 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3620 130 0 1 {name=l206 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 3580 100 0 0 {name=l207 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3620 100 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 100 0 0 {name=Mub4_12 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3770 70 0 1 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3770 130 0 1 {name=l210 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 3730 100 0 0 {name=l211 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3770 100 0 1 {name=l212 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 100 0 0 {name=Mub4_13 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3920 70 0 1 {name=l213 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3920 130 0 1 {name=l214 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 3880 100 0 0 {name=l215 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3920 100 0 1 {name=l216 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4050 100 0 0 {name=Mub4_14 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4070 70 0 1 {name=l217 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4070 130 0 1 {name=l218 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 4030 100 0 0 {name=l219 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 4070 100 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 100 0 0 {name=Mub4_15 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4220 70 0 1 {name=l221 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4220 130 0 1 {name=l222 sig_type=std_logic lab=cell_b4}
-C {lab_pin.sym} 4180 100 0 0 {name=l223 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 4220 100 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4350 100 0 0 {name=Muhalf_0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -568,15 +386,15 @@ C {lab_pin.sym} 320 770 0 1 {name=l317 sig_type=std_logic lab=mag}
 C {lab_pin.sym} 320 830 0 1 {name=l318 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 280 800 0 0 {name=l319 sig_type=std_logic lab=sign_b}
 C {lab_pin.sym} 320 800 0 1 {name=l320 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=Mmirror_in l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=Mmirror_in l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 1070 0 1 {name=l321 sig_type=std_logic lab=sink}
 C {lab_pin.sym} -280 1130 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 1100 0 0 {name=l323 sig_type=std_logic lab=sink}
 C {lab_pin.sym} -280 1100 0 1 {name=l324 sig_type=std_logic lab=vss}
-T {5:4 mirror offsets its weak-inversion gain} -240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1100 0 0 {name=Mmirror_out l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1:1 mirror, long against DIBL at small currents} -240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1100 0 0 {name=Mmirror_out l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 1070 0 1 {name=l325 sig_type=std_logic lab=inj}

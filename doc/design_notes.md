@@ -137,3 +137,22 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Fix: the reference was taken again on the schematic with the top level's estimated 30 fF at sw and 60 fF at rf_out (44.81%, 47.14% and 44.69% at typ, slow_cold and fast_hot), and the row's limit is the worst of these less one point, 43.69%. A layout 1 pF over its sw budget would still fail it by several points.
 - The bottom-plate capacitance follows CB's area, so no drawing removes it. Turning CB over puts it on sw instead and gave 44.18% at fast_hot.
 
+## gp and gn overlapped at the falling edge of sw
+
+- Seen in the driver's dead-time bench on the schematic, with gn judged at 0.3 VDD and gp at 0.7 VDD (near the output devices' thresholds): the output devices overlapped by 13.8 ps at typ, 11.7 ps at fast_hot and 12.8 ps at slow_cold at the falling edge of sw, and the rising edge had only 10.6 ps at typ and 8.3 ps at fast_hot. Judged at VDD/2 on both gates, the same circuit reads 36 and 28 ps at typ, which hides the overlap because the NMOS still conducts well with its gate at 0.6 V.
+- Cause: the gn pull-up (M4NP, 5 um) lifted gn to the NMOS threshold before the gp pull-up had turned the PMOS off.
+- Fix: M4NP was cut to 2.5 um and M4PN to 5 um. The least dead time is now 25.8, 44.8 and 15.6 ps extracted at typ, slow_cold and fast_hot (`signoff run signoff/dpa_driver.toml`), with the two edges within 6.5 ps of each other. An M4PN of 5.5 um passed too but left 13 ps between the edges at slow_cold.
+- This moved the untrimmed duty of the chain at typ from 50.3% to 52.7% (`signoff sim signoff/dpa.toml chain --corner typ`, drawn cells extracted), which the trim takes out.
+
+## The detector's settling row misses at slow_cold
+
+- Seen in `signoff run signoff/dpa_detector.toml`: 0.068% of duty left 90 ns after a 16-code step at slow_cold on the extracted layout, against 0.05% (typ 0.031%, fast_hot 0.010%). The schematic gives 0.051%, and 0.038% without the comparator as load.
+- Cause: the comparator's input pair (two 3/1 um units on each side) adds to the second filter pole. The layout adds about 0.017%, most of it 17.6 fF of coupling between the mid_p and mid_n tracks, which counts twice in the difference.
+- A clocked comparator kicks the filters by 10 to 18 mV with the sign of its last decision, which is kickback rather than settling. The bench holds the comparator in reset, the state it has for the last 62 ns before every strobe.
+- Not fixed yet. Fewer filter units or a lower filter resistance would trade against the ripple, and a capacitor array with separate buses for mid_p and mid_n would remove the coupling. The row is listed in `signoff/pending`.
+
+## The detector's first drawing broke the kit's rules
+
+- Gate contacts only at the top of each device broke pSD.i and pSD.j, so the kit's default contacts stay and the drains are routed sideways.
+- The generator's two-finger devices put their gate pads 0.08 um apart (M1.b) and single gate pads fall below the Metal2 minimum area, so the script adds metal there and draws narrow strips without vias.
+- The EXTBlock hint over the rppd stripes was ignored when its coordinates were plain integers. It takes values in um.
