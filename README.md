@@ -74,7 +74,7 @@ make cal
 make test
 ```
 
-`make test` is what CI runs, after `.ci/run` has installed make and patch. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make test` is what CI runs, after `.ci/run` has installed make and patch. Three more targets are recorded outside CI: `make loop` (cal with eight mismatch samples at slow_cold, sf_hot and fs_hot, and with en dropped during the magnitude bits, recorded in `doc/loop_runs.md`), `make crossed` (the shortest bench of each block at the crossed corners, recorded in `doc/crossed_corners.md`) and `make layout-plots` (the pictures in `doc/layout.md`, with the Python that has the klayout module). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -84,20 +84,22 @@ make test
 | ngspice 45 with d_cosim | every bench, and the trim logic in the loop through Icarus |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | Icarus Verilog | the trim logic for d_cosim |
-| IHP SG13G2 PDK | models, standard cells (transistor level) |
-| Python 3 with NumPy and pytest | `benches/measure.py` and its tests |
+| Magic, netgen, KLayout | drawing the core from `layout/*.tcl`, LVS, extraction, and the kit's DRC deck, all run by signoff |
+| IHP SG13G2 PDK | models, standard cells (transistor level), Magic and KLayout technology |
+| Python 3 with NumPy and pytest | `benches/measure.py` with its tests, and `benches/trim_codes.py` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: dpa_buffer, dpa_dac, dpa_driver, dpa_output, dpa_detector, dpa_comparator |
-| spice/ | dpa_top.spice (cells, logic, bridges, estimated wire loads), dpa_inductor.spice |
+| layout/ | Magic Tcl scripts of the drawn core: dpa_driver, dpa_output, dpa_detector, dpa_comparator |
+| spice/ | dpa_top.spice (cells, logic, bridges, estimated wire loads), dpa_inductor.spice, wrappers of two leaf netlists for the cell benches |
 | rtl/ | dpa_sar.sv and its d_cosim wrapper |
-| benches/ | ngspice decks (cal, trim, chain, detector, stability, startup) and measure.py |
-| signoff/ | dpa.toml, the locked dpa.limits.toml, pending |
+| benches/ | ngspice decks (cal, trim, chain, detector, stability, startup, and one for each drawn cell), measure.py, trim_codes.py |
+| signoff/ | dpa.toml with the locked dpa.limits.toml, one configuration for each drawn cell, loop.toml and crossed.toml for the recorded runs, pending |
 | tests/ | tests of measure.py, planted faults |
-| doc/ | design_review.rst, design_notes.md, plots |
+| doc/ | design_review.rst, design_notes.md, layout.md, loop_runs.md, crossed_corners.md, plots |
 
 ## CPU time
 

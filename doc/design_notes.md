@@ -90,14 +90,19 @@ Each failure met while designing, with its cause and fix. Figures come from the 
 - Seen in the detector bench over 20 mismatch samples at 1.08 V. A 4/1 um pair with minimum-length latch devices reached 1.07% of duty.
 - Fix: a 6/1 um pair and longer latch devices. The worst of 40 samples is now 0.57%.
 
-## The trim step is too large at slow_cold (open)
+## The trim step was too large at slow_cold
 
 - Seen in the trim bench in CI (commit d5192c8, schematic): step_max_pct 0.833 at slow_cold against the 0.6% limit, 0.588 at sf_hot, 0.566 at fs_hot, 0.490 at typ and 0.429 at fast_hot. The spans pass everywhere (9.7% down at fast_hot is the smallest).
 - Cause: the slope runs from 0.34 %/code (fast_hot) to 0.54 %/code (slow_cold), and it is about 25% steeper upward than downward. At slow_cold the buffer's loop gain is only 5 dB, so it does not clip and the clipped-buffer slope I_LSB R_fb / (pi a + VDD) no longer holds. The unit current comes from the fixed 10 uA reference, so it does not follow rppd, and R_fb is highest at the wcs corners. The sink mirror's full scale was 13% below the source's.
 - Attempt 1 (the design in CI): I_LSB R_fb near 7.7 mV, 5:4 sink mirror. Result above.
 - Attempt 2 (scratch runs, not in the design yet) changed three things. The buffer inverter moved to L = 0.26 um (PMOS 8 um in 4 fingers, NMOS 4 um in 2), which raises the loop gain at slow_cold from 5 to 15.9 dB, so the buffer clips there. The NMOS that feeds the PMOS unit bias was cut from 2 to 1.6 um (L 8 um), which takes I_LSB from 0.63 to 0.50 uA. The sink mirror became 1:1 at 4/2 um, so sinking and sourcing full scale are equal. Single trim runs gave spans of 13.0% up and 11.8% down with a largest step of 0.527 at slow_cold, 9.5% and 9.4% with 0.438 at fast_hot, and 12.8% and 11.9% with 0.550 at sf_hot. Startup and stability pass at all five corners. Trim at typ and fs_hot and the whole cal loop were not run on it, so it is not merged.
 - The largest steps of attempt 2 sit at the sign change (the -1 to 0 step, 0.55 at sf_hot, while -2 to -1 is 0.14 to 0.18) and at the 15 to 16 carry (0.350 then 0.527 at slow_cold, which looks like incomplete settling in the 20 ns code window).
-- Next: a unit current that tracks 1/R of an rppd resistor while keeping iref as the reference, and the attempt 2 buffer, checked at all five corners and in cal.
+- Static runs of the chain at fixed codes, 160 ns each (scratch bench, attempt 2 sizes, slow_cold), showed static steps of 0.37 to 0.47% around the sign change and the 15 to 16 carry. The 0.527% of attempt 2 at the carry was therefore settling in the 20 ns window, not the DAC.
+- Attempt 3 (the design now) keeps the L = 0.26 um buffer and recentres it. With the attempt 2 widths the untrimmed duty sat near 54% at every corner, so the PMOS grew to 12 um and the NMOS shrank to 2.5 um (51.9% at fs_hot, 50.7% at typ in single chain runs). Each DAC bit is one device of 2^k fingers of the 1/4 um unit instead of 2^k devices, which takes the DAC from 80 to 54 devices with the same current ratios. The sink mirror is 1:1 at 4/2 um. The trim bench holds every code for 40 ns (code 0 for 80 ns, code -1 for 120 ns) from sources that `benches/trim_codes.py` writes, and measure.py prints the drift of the duty between the two halves of each measured window (`drift_max_pct`).
+- Single trim runs of attempt 3 with 30 ns windows gave a largest step of 0.462, 0.511, 0.407, 0.544 and 0.532% at typ, slow_cold, fast_hot, sf_hot and fs_hot, with spans of at least 9.44% up and 9.58% down (fast_hot). With 40 ns windows slow_cold and sf_hot gave 0.504 and 0.546%. The largest step is the -1 to 0 step, where the sink mirror runs at half a microampere in weak inversion and its gain is about 1.3.
+- The windows do not settle to 0.02% everywhere. With 40 ns windows the duty still drifts by about 0.015% per window on both sides of the sweep, and by 0.05% (slow_cold) to 0.07% (sf_hot) at code -2, just after the sink mirror starts. The steady drift has the sign of the sweep at every code, so adjacent steps carry the same lag and the step figure is not inflated by it.
+- Tried and dropped: four units of standing current through the sink mirror, returned to inj by a matched source. The largest step fell to 0.447% and the drift to 0.075% at slow_cold, but the buffer's start-up from en grew to 134 ns at slow_cold against the 100 ns row, because the returned current follows the slow PMOS bias line while the mirror lags it. A smaller mirror (2/1 um) still left 117 ns. Doubling the PMOS bias current did not change the drift, so the bias line is not its source.
+- The CI figures of attempt 3 on the extracted core are in the README.
 
 ## Budgets that the runs contradict
 
@@ -156,3 +161,12 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Gate contacts only at the top of each device broke pSD.i and pSD.j, so the kit's default contacts stay and the drains are routed sideways.
 - The generator's two-finger devices put their gate pads 0.08 um apart (M1.b) and single gate pads fall below the Metal2 minimum area, so the script adds metal there and draws narrow strips without vias.
 - The EXTBlock hint over the rppd stripes was ignored when its coordinates were plain integers. It takes values in um.
+## cal and trim took too much CPU time for CI
+
+- Seen in CI on commit d5192c8: cal about 23 CPU-minutes and trim about 15 a corner, against 10 each.
+- Fix: reltol 1e-3 in both decks (signoff's header keeps 1e-4 for every other bench), a 20 ps step limit in trim, 26 fewer DAC devices, and cal ending at 1.12 us instead of 1.2 us.
+- Checked on one circuit (attempt 3 before the driver and output were drawn, schematic) with both tolerances, in single `signoff sim` runs that shared the cores:
+  - cal at typ: trimmed duty 50.050 against 50.074%, untrimmed 50.715 against 50.740%, output power 0.285 against 0.288 dBm, efficiency 37.45 against 37.44%, H2 -48.5 against -48.3 dBc.
+  - cal at slow_cold: untrimmed duty 50.747 against 50.758%, output power -0.943 against -0.936 dBm, efficiency 39.02 against 38.94%. The last magnitude decision came out the other way, so reltol 1e-3 ended on code -0.5 and 1e-4 on code -1.5, and the trimmed duty differs by 0.47% (50.48 against 50.00%). Both lie well inside the 2% row. The half unit cannot hide a wrong last decision, which is why the error share of the step reads 1.04 there.
+  - trim at slow_cold (30 ns windows, 10 ps limit): every figure within 0.005% of duty. Going to 20 ps with 40 ns windows moved the spans and the code-0 duty by at most 0.04%, part of which is the better settling.
+- The wall times of those runs were 1180 to 1220 s for cal at 1e-3 against 1773 to 1779 s at 1e-4, and 400 s for trim with 40 ns windows at 20 ps against 900 s with 30 ns windows at 10 ps, with 7 to 13 runs sharing 8 cores. The CPU times of the final CI run are in the README.
