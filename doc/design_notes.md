@@ -102,7 +102,7 @@ Each failure met while designing, with its cause and fix. Figures come from the 
 - Single trim runs of attempt 3 with 30 ns windows gave a largest step of 0.462, 0.511, 0.407, 0.544 and 0.532% at typ, slow_cold, fast_hot, sf_hot and fs_hot, with spans of at least 9.44% up and 9.58% down (fast_hot). With 40 ns windows slow_cold and sf_hot gave 0.504 and 0.546%. The largest step is the -1 to 0 step, where the sink mirror runs at half a microampere in weak inversion and its gain is about 1.3.
 - The windows do not settle to 0.02% everywhere. With 40 ns windows the duty still drifts by about 0.015% per window on both sides of the sweep, and by 0.05% (slow_cold) to 0.07% (sf_hot) at code -2, just after the sink mirror starts. The steady drift has the sign of the sweep at every code, so adjacent steps carry the same lag and the step figure is not inflated by it.
 - Tried and dropped: four units of standing current through the sink mirror, returned to inj by a matched source. The largest step fell to 0.447% and the drift to 0.075% at slow_cold, but the buffer's start-up from en grew to 134 ns at slow_cold against the 100 ns row, because the returned current follows the slow PMOS bias line while the mirror lags it. A smaller mirror (2/1 um) still left 117 ns. Doubling the PMOS bias current did not change the drift, so the bias line is not its source.
-- The CI figures of attempt 3 on the extracted core are in the README.
+- With the resized driver and the four drawn cells extracted (`signoff sim signoff/dpa.toml trim` at the five corners on commit 244aec1), the largest step is 0.507, 0.571, 0.451, 0.573 and 0.560% at typ, slow_cold, fast_hot, sf_hot and fs_hot, the spans are at least 9.64% up and 9.77% down (fast_hot), and the drift reaches 0.026% at fast_hot and 0.064 to 0.073% at the other corners. The row is met with 0.027% to spare at sf_hot. The CI figures are in the README.
 
 ## Budgets that the runs contradict
 
@@ -170,3 +170,8 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
   - cal at slow_cold: untrimmed duty 50.747 against 50.758%, output power -0.943 against -0.936 dBm, efficiency 39.02 against 38.94%. The last magnitude decision came out the other way, so reltol 1e-3 ended on code -0.5 and 1e-4 on code -1.5, and the trimmed duty differs by 0.47% (50.48 against 50.00%). Both lie well inside the 2% row. The half unit cannot hide a wrong last decision, which is why the error share of the step reads 1.04 there.
   - trim at slow_cold (30 ns windows, 10 ps limit): every figure within 0.005% of duty. Going to 20 ps with 40 ns windows moved the spans and the code-0 duty by at most 0.04%, part of which is the better settling.
 - The wall times of those runs were 1180 to 1220 s for cal at 1e-3 against 1773 to 1779 s at 1e-4, and 400 s for trim with 40 ns windows at 20 ps against 900 s with 30 ns windows at 10 ps, with 7 to 13 runs sharing 8 cores. The CPU times of the final CI run are in the README.
+## A longer dead time raised H2 at slow_cold
+
+- Seen in the cal runs of `make loop` on commit 244aec1 (drawn cells extracted): after trim, H2 is -30.2 dBc at slow_cold, -33.2 at fs_hot, -38.3 at typ and sf_hot and -51.1 at fast_hot, with the trimmed duty within 0.2% of 50% everywhere. The first circuit gave -41.4 dBc at slow_cold.
+- Cause: during the dead time sw is moved by the load current alone, which helps one edge and holds back the other, so the edges differ in shape even at 50% crossing duty. The driver's resize for a real dead time made it 45 to 51 ps at slow_cold against 16 to 26 ps at the other corners, and H2 follows it.
+- Not changed. The row (-27 dBc) is met with about 3 dB to spare at slow_cold, and a shorter dead time at slow_cold would bring back the overlap at fast_hot. The efficiency rose by 2 to 3 points with the resize.
