@@ -48,9 +48,12 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The comparator's valid clocks the SAR register, so each step gets at
        least 90 ns. The gate bias time constant stays below 5 ns and the
        filter poles sit near 14 MHz.
-     - Scratch runs of the detector with a 16-code step at slow_cold, sf_hot
-       and fs_hot, and with the carrier at fast_hot (schematic, figures in
-       design_notes.md). A bench that repeats them in CI: not built.
+     - The ``settling_error`` row of ``signoff/dpa_detector.toml`` (a
+       16-code duty step, error left after 90 ns, and the carrier ripple
+       printed beside it) at typ, slow_cold and fast_hot on the extracted
+       layout: exists, unmet at slow_cold (0.068% against 0.05%) and listed
+       in ``signoff/pending``. The trim bench prints the drift of each code
+       window (``drift_max_pct``).
    * - R4
      - The average of sw differs from its crossing duty when the NMOS and
        PMOS on-resistances differ (about 0.13% of duty per ohm).
@@ -65,8 +68,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - medium
      - en low clears the SAR and the synchroniser asynchronously, with a
        synchronous release. The datasheet requires en low while VDD ramps.
-     - Logic bench dropping en for 20, 80 and 130 ns at eight phases, and a
-       recorded cal run with en dropped mid-trim: not built.
+     - A recorded cal run with en dropped for 80 ns during the magnitude
+       bits (``make loop``, ``doc/loop_runs.md``): exists. The logic bench
+       dropping en for 20, 80 and 130 ns at eight phases: not built.
    * - R6
      - No row combined mismatch with the trim loop, so a 1.45% detector
        offset plus a 0.59% step passes every row at 2.04%.
@@ -74,7 +78,8 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The detector offset has a design target of 0.8%, and the model takes
        the worst signed offset at each corner.
      - ``detector`` with 20 samples at 1.08 V at both temperature ends:
-       exists. Recorded cal runs with 8 mismatch samples: not built.
+       exists. Recorded cal runs with 8 mismatch samples at slow_cold,
+       sf_hot and fs_hot (``make loop``, ``doc/loop_runs.md``): exists.
    * - R7
      - Efficiency at the low corners was overstated (larger Csh, driver
        power at 1.08 V, the sw filter drawing after done).
@@ -105,7 +110,10 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - A kind analog configuration for the drawn core, with both rows on its
        extracted netlist at every corner. Until it runs, both figures are
        reported as schematic figures and the item stays open.
-     - Not built. Listed as ``extracted_rf`` in ``signoff/pending``.
+     - ``signoff/dpa.toml`` simulates the four drawn cells extracted in
+       every bench, so ``cal`` judges output power and efficiency with the
+       driver, the output stage, the detector and the comparator extracted
+       (the buffer and the DAC stay schematic): exists.
    * - S2
      - The SAR samples cmp on valid's rising edge. If valid comes from the
        StrongARM outputs directly, it can lead the SR latch's output by a
@@ -117,9 +125,10 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - ``detector`` prints ``lead_ns``. CI runs it over the 40 mismatch
        samples of the offset row (typ process, 1.08 V, -20 and 85 C), which
        gave 0.43 to 0.58 ns. Single runs at the five corners through
-       ``signoff sim`` gave 0.37 ns (fast_hot) to 0.58 ns (fs_hot). A row
-       that holds the lead at every corner in CI, and the SDC input delay:
-       not built (flow).
+       ``signoff sim`` gave 0.37 ns (fast_hot) to 0.58 ns (fs_hot). valid is
+       now delayed further (T7), and the ``lead`` row of
+       ``signoff/dpa_comparator.toml`` holds at least 1 ns at three corners:
+       exists. The SDC input delay: not built (flow).
    * - T1
      - One cal run took 30 CPU-minutes at typ (147,856 time points in 1.2 us
        at reltol 1e-4). A model bench that ran cal again at every corner,
@@ -129,7 +138,11 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        block runs, the cal transient and the model, and prints
        ``model_gap_pct``. cal and trim each at most 10 CPU-minutes before
        the model's block runs.
-     - CPU_STATE_T1
+     - The CPU time of each bench and of the whole ``.ci/run`` in the
+       README, and the tolerance comparisons in ``design_notes.md``: exists.
+       cal and trim are still above 10 CPU-minutes a corner on the extracted
+       core (README). The cal bench that also runs the model: not built
+       (model).
    * - T2
      - With cmp's input delay set to the measured lead against valid, STA
        launches at one valid edge and checks setup at the next, 125 ns
@@ -166,7 +179,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - medium
      - dpa_output is judged on the stage's own drain efficiency at a fixed
        kit-buffered drive, at least the worst schematic figure less 1 point.
-     - OUTPUT_STATE_T5
+     - The ``drain_efficiency`` row of ``signoff/dpa_output.toml`` at typ,
+       slow_cold and fast_hot on the extracted layout, limit 43.69%:
+       exists, met.
    * - T6
      - A cal run with the carrier at 405 MHz trimmed correctly, but the
        measurement's Fourier window and ready grid were fixed at 403 MHz,
@@ -186,5 +201,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - high
      - valid is delayed inside the comparator so that cmp leads by at least
        1 ns at every corner.
-     - COMPARATOR_STATE_T7
+     - The ``lead`` row of ``signoff/dpa_comparator.toml`` at typ,
+       slow_cold and fast_hot on the extracted layout: exists, met (2.37 to
+       3.15 ns). The flow's setup row: not built (flow).
 
