@@ -1,6 +1,6 @@
 # Crossed corners
 
-The five locked corners put slow transistors with low supply and cold, and fast transistors with high supply and hot. We also ran the shortest bench of each block once at the crossings that the supply, temperature and passive ranges allow, with `make crossed` (`signoff/crossed.toml`, which adds four corners to `signoff/dpa.toml`). The driver, output stage, detector and comparator were simulated from their extracted layouts, and the buffer and DAC from the schematic. The run was made on commit 675d45c, outside CI, with nominal devices.
+The five locked corners put slow transistors with low supply and cold, and fast transistors with high supply and hot. We also ran the shortest bench of each block once at the crossings that the supply, temperature and passive ranges allow, with `make crossed` (`signoff/crossed.toml`, which adds four corners to `signoff/dpa.toml`). The driver, output stage, detector and comparator were simulated from their extracted layouts, and the buffer and DAC from the schematic. The run was made on commit 05a8f4e, outside CI, with nominal devices.
 
 | Crossing | Process | VDD (V) | Temp (C) | Resistors and capacitors |
 |---|---|---|---|---|
