@@ -69,7 +69,7 @@ build/python.stamp: requirements.txt
 
 # RUNS
 # The main job: the calibration transient at the typical corner.
-cal: netlists logic benches python
+cal: netlists layouts logic benches python
 	signoff sim signoff/dpa.toml cal --corner typ
 
 # Own tests, then the whole sign-off of every configuration; the open items

@@ -67,7 +67,7 @@ The plot shows the cal run at typ of the same CI run: the trim code converging b
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the tools below. The first installs the Python packages, builds the netlists and the logic, and runs the calibration transient at the typical corner, printing its figures. The second runs the project's tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine with the tools below. The first installs the Python packages, builds the netlists, the drawn core and the logic, and runs the calibration transient at the typical corner, printing its figures. The second runs the project's tests and the whole sign-off of every configuration.
 
 ```
 make cal
