@@ -52,4 +52,4 @@ Both runs end on the code and the duty of the undisturbed run, about 0.9 us afte
 ## Notes on the run
 
 - `make loop` exits with an error because the locked model_agreement row, which the cal bench cannot print until the model exists, is reported as not measured. All the figures above were printed.
-- Each cal run took 16.5 to 17.5 CPU-minutes (the en-drop runs, 1.8 us long, 26 to 28), read from the process times while other runs shared the cores.
+- Each cal run that was sampled took 16 to 17.5 CPU-minutes (the en-drop runs, 1.8 us long, 26 to 28), read from the process times while other runs shared the cores. The first eight runs ended before the sampling started.
