@@ -180,8 +180,8 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - dpa_output is judged on the stage's own drain efficiency at a fixed
        kit-buffered drive, at least the worst schematic figure less 1 point.
      - The ``drain_efficiency`` row of ``signoff/dpa_output.toml`` at typ,
-       slow_cold and fast_hot on the extracted layout, limit 43.69%:
-       exists, met.
+       slow_cold and fast_hot on the extracted layout, limit 47.58% since
+       the driver's resize: exists, met (48.09% at fast_hot in CI).
    * - T6
      - A cal run with the carrier at 405 MHz trimmed correctly, but the
        measurement's Fourier window and ready grid were fixed at 403 MHz,

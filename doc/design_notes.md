@@ -140,6 +140,7 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Seen in `signoff run signoff/dpa_output.toml`: the extracted drain efficiency was 44.47% at typ and 44.21% at fast_hot against a first limit of 44.48%.
 - Cause: that limit came from schematic runs of the stage with no wire loads at all, while every other schematic figure of the project carries the top level's estimated loads. The extraction adds 118 fF from CB's bottom plates to the substrate at rf_out (about 1.1 points at fast_hot), 94.6 fF at sw (about 0.2 points net of the gate-side wiring), and the kit's post-layout device switch (about 0.4 points).
 - Fix: the reference was taken again on the schematic with the top level's estimated 30 fF at sw and 60 fF at rf_out (44.81%, 47.14% and 44.69% at typ, slow_cold and fast_hot), and the row's limit is the worst of these less one point, 43.69%. A layout 1 pF over its sw budget would still fail it by several points.
+- After the driver's resize (below) removed the overlap of the output devices, the same schematic reference gave 50.03%, 54.19% and 48.58% (`signoff sim signoff/dpa_output.toml output_efficiency --schematic` with the estimated loads added, on commit 675d45c), so the limit was raised to 47.58%. The CI run on commit 675d45c gave 48.09% at fast_hot extracted, against the older limit of 43.69%.
 - The bottom-plate capacitance follows CB's area, so no drawing removes it. Turning CB over puts it on sw instead and gave 44.18% at fast_hot.
 
 ## gp and gn overlapped at the falling edge of sw

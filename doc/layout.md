@@ -7,7 +7,7 @@ Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) with DR
 | Cell | Matching and parasitics | Row of its own configuration |
 |---|---|---|
 | dpa_driver | stages in line, the last stage's halves crossed so that gp and gn run side by side on Metal3 with equal length | least dead time between gp and gn, at least 10 ps |
-| dpa_output | PMOS and NMOS finger arrays either side of an 8 um sw spine, Csh beside the devices, CB as three units toward rf_out | drain efficiency of the stage alone, at least 43.69% |
+| dpa_output | PMOS and NMOS finger arrays either side of an 8 um sw spine, Csh beside the devices, CB as three units toward rf_out | drain efficiency of the stage alone, at least 47.58% |
 | dpa_detector | 16 rppd stripes with the P and N filter resistors alternating between dummies and the divider beside them in 1-3-4-2 order, the 16 capacitor units in one 2 x 8 common-centroid array, det_p and det_n leaving as a pair away from sw | settling error 90 ns after a 16-code step, at most 0.05% of duty |
 | dpa_comparator | input pair as a 2 x 2 cross-quad with dummies at both ends, the StrongARM mirrored about its centre line | lead of cmp over valid at 1 mV overdrive, at least 1 ns |
 
