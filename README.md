@@ -16,54 +16,65 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-All figures come from the schematic (leaf netlists with estimated wire loads, kit standard cells at transistor level, the trim logic in the loop through d_cosim). None comes from an extracted layout, since the core is not drawn yet. They come from one run of `.ci/run` (and so of `signoff run signoff/dpa.toml`) on a fresh clone of commit d5192c8 on 2026-12-19, whose row table `spec/table.md` follows.
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 675d45c with an empty HOME, on 2026-12-20. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, "extracted" means every cell of the bench is drawn, and "schematic" means the bench holds only schematic analog cells. signoff words every row that involves a schematic cell as "on the schematic". The run ended SIGNOFF OPEN on `signoff/dpa.toml` and `signoff/dpa_detector.toml`, and SIGNOFF PASS on the other three configurations, with 3 of 3 planted faults caught.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.023873 | % | typ | 0.023873 | 0.023873 | met on the schematic |
-| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.4591 | % | fs_hot | 0.023873 | 0.4591 | met on the schematic |
-| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.4591 | % | fs_hot | 0.023873 | 0.4591 | met on the schematic (stretch) |
-| Output power into 50 ohm after trim | at least -3 | -0.93556 | dBm | slow_cold | -0.93556 | 1.3281 | met on the schematic |
-| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 36.145 | % | fast_hot | 36.145 | 39.231 | met on the schematic |
-| Second harmonic at the 50 ohm port after trim | at most -27 | -40.893 | dBc | fs_hot | -57.664 | -40.893 | met on the schematic |
-| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.98945 | us | slow_cold | 0.98303 | 0.98945 | met on the schematic |
-| Total supply power after trim | at most 7.5 | 2.8669 | mW | typ | 2.8669 | 2.8669 | met on the schematic |
-| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 0.28505 | % | typ | 0.25398 | 1.8012 | measured on the schematic (stretch) |
-| Untrimmed second harmonic at code 0 | no limit | -44.747 | dBc | typ | -47.988 | -31.052 | measured on the schematic (stretch) |
-| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 0.26606 | % | typ sample 1 | 0.032123 | 0.83683 | measured on the schematic (stretch) |
-| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 11.475 | % | fast_hot | 11.475 | 19.832 | met on the schematic |
-| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.6704 | % | fast_hot | 9.6704 | 13.832 | met on the schematic |
-| Largest duty change between adjacent trim codes | at most 0.6 | 0.83304 | % | slow_cold | 0.42928 | 0.83304 | missed on the schematic |
-| Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | -0.57 | % | typ temp=85 vdd=1.08 sample 8 | -0.57 | 0.31 | met on the schematic |
-| Phase margin of the input buffer's resistive feedback loop | at least 60 | 88.75 | deg | fast_hot | 88.75 | 119.92 | met on the schematic |
-| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.086 | ns | sf_hot | 17.71 | 30.086 | met on the schematic |
-| Trimmed duty, model against transistors, in percentage points | at most 0.7 |  | % |  |  |  | not measured |
-| Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Router violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.1815 | % | typ | 0.1815 | 0.1815 | met on the schematic | mixed |
+| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.1815 | % | typ | 0.036835 | 0.1815 | met on the schematic | mixed |
+| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.1815 | % | typ | 0.036835 | 0.1815 | met on the schematic (stretch) | mixed |
+| Output power into 50 ohm after trim | at least -3 | -1.2871 | dBm | slow_cold | -1.2871 | 1.2209 | met on the schematic | mixed |
+| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 38.428 | % | fast_hot | 38.428 | 42.202 | met on the schematic | mixed |
+| Second harmonic at the 50 ohm port after trim | at most -27 | -30.245 | dBc | slow_cold | -51.076 | -30.245 | met on the schematic | mixed |
+| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.99436 | us | slow_cold | 0.98608 | 0.99436 | met on the schematic | mixed |
+| Total supply power after trim | at most 7.5 | 2.5716 | mW | typ | 2.5716 | 2.5716 | met on the schematic | mixed |
+| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1737 | % | typ | 1.349 | 5.0736 | measured on the schematic (stretch) | mixed |
+| Untrimmed second harmonic at code 0 | no limit | -26.409 | dBc | typ | -34.058 | -22.399 | measured on the schematic (stretch) | mixed |
+| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.3383 | % | typ sample 1 | 2.8424 | 3.809 | measured on the schematic (stretch) | mixed |
+| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.6371 | % | fast_hot | 9.6371 | 14.746 | met on the schematic | mixed |
+| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.7668 | % | fast_hot | 9.7668 | 13.176 | met on the schematic | mixed |
+| Largest duty change between adjacent trim codes | at most 0.6 | 0.57297 | % | sf_hot | 0.45119 | 0.57297 | met on the schematic | mixed |
+| Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | 0.53 | % | typ temp=85 vdd=1.08 sample 20 | -0.35 | 0.53 | met on the schematic | extracted |
+| Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.738 | deg | typ | 84.738 | 93.845 | met on the schematic | schematic |
+| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.084 | ns | sf_hot | 20.19 | 30.084 | met on the schematic | schematic |
+| Trimmed duty, model against transistors, in percentage points | at most 0.7 |  | % |  |  |  | not measured |  |
+| Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 |  | % |  |  |  | not measured (stretch) |  |
+| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |  |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |  |
+| Worst setup slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
+| Worst hold slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
+| Router violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured |  |
+
+The drawn cells' own configurations, from the same run, each at typ, slow_cold and fast_hot on the extracted layout, DRC clean in the kit's KLayout deck and matched by LVS:
+
+| Cell | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| dpa_driver | least dead time between gn at 0.3 vdd and gp at 0.7 vdd over both edges of sw, averaged over 20 carrier periods, driving the output stage, the inductor and 50 ohm; negative is overlap | at least 10 | 15.562 | ps | fast_hot | 15.562 | 44.797 | met |
+| dpa_output | Fundamental power into 50 ohm over the output stage's own supply power, the limit being the worst schematic figure less one point (44.69% at fast_hot, with the top level's estimated 30 fF at sw and 60 fF at rf_out) | at least 43.69 | 48.091 | % | fast_hot | 48.091 | 53.501 | met |
+| dpa_detector | duty error left 90 ns after a 16-code duty step, referred to duty | at most 0.05 | 0.067623 | % | slow_cold | 0.0099242 | 0.067623 | missed |
+| dpa_comparator | Lead of out over valid after a decision at 1 mV overdrive, both after their kit buffers | at least 1 | 2.3671 | ns | fast_hot | 2.3671 | 3.1492 | met |
+
+The output stage's limit was raised after this run from 43.69% to 47.58% (the worst schematic figure less one point, taken again after the driver's resize). `signoff run signoff/dpa_output.toml` on commit aaf6873 ended SIGNOFF PASS with it (48.09% at fast_hot). See `doc/design_notes.md`.
 
 Figures of the calibration transient (cal) and the trim bench (trim) at each corner, from the same run:
 
-| Corner | Duty error after trim (%) | Untrimmed (%) | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Trim span up / down (%) | Largest step (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.02 | 0.29 | 0.29 | 37.3 | -48.7 | -44.7 | 0.98 | 2.87 | 13.5 / 10.8 | 0.49 |
-| slow_cold | 0.07 | 0.96 | -0.94 | 39.2 | -41.4 | -35.3 | 0.99 | 2.06 | 19.8 / 13.8 | 0.83 |
-| fast_hot | 0.07 | 0.25 | 1.33 | 36.1 | -57.7 | -48.0 | 0.98 | 3.76 | 11.5 / 9.7 | 0.43 |
-| sf_hot | 0.15 | 0.93 | -0.86 | 36.6 | -56.0 | -37.7 | 0.99 | 2.24 | 15.5 / 12.5 | 0.59 |
-| fs_hot | 0.46 | 1.80 | -0.91 | 36.7 | -40.9 | -31.1 | 0.99 | 2.21 | 16.0 / 12.5 | 0.57 |
+| Corner | Duty error after trim (%) | Untrimmed (%) | Final code | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Trim span up / down (%) | Largest step (%) | Drift in a window (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.18 | 3.17 | -7.5 | 0.13 | 40.0 | -38.4 | -26.4 | 0.99 | 2.57 | 11.3 / 11.1 | 0.507 | 0.065 |
+| slow_cold | 0.07 | 4.07 | -8.5 | -1.29 | 42.2 | -30.2 | -23.6 | 0.99 | 1.76 | 14.7 / 13.2 | 0.571 | 0.064 |
+| fast_hot | 0.04 | 1.35 | -3.5 | 1.22 | 38.4 | -51.1 | -34.1 | 0.99 | 3.45 | 9.6 / 9.8 | 0.451 | 0.026 |
+| sf_hot | 0.13 | 2.08 | -4.5 | -1.06 | 39.7 | -38.3 | -29.6 | 0.99 | 1.97 | 13.5 / 12.8 | 0.573 | 0.073 |
+| fs_hot | 0.13 | 5.07 | -10.5 | -1.15 | 39.3 | -33.2 | -22.4 | 0.99 | 1.95 | 14.1 / 13.0 | 0.560 | 0.072 |
 
-- The trim step misses its 0.6% limit at slow_cold (0.83%). It is listed in `signoff/pending` with the two attempts in `doc/design_notes.md`.
-- Over 20 mismatch samples at typ, the untrimmed duty error is at most 0.84%. The detector offset over 20 samples at 1.08 V, at -20 C and at 85 C, lies between -0.57% and +0.31%.
-- valid rises 0.43 to 0.58 ns after the comparator's output has settled over those 40 samples, which is the setup time left to the SAR's flops.
-- The buffer's loop has 89 to 120 degrees of phase margin, and its bias settles within 1 mV in 18 to 30 ns from enable.
+- Every binding row that exists is met at the five corners. The six open rows are the model's agreement and the trim logic's bench and flow, which are not built yet and are listed in `signoff/pending`.
+- The detector's own settling row misses at slow_cold (0.068% against 0.05%) and is listed.
+- Over 20 mismatch samples at typ the untrimmed duty error lies between 2.84% and 3.81%, and over 40 samples at 1.08 V, -20 C and 85 C the detector offset lies between -0.35% and +0.53%.
+- With mismatch and the whole loop (`make loop`, `doc/loop_runs.md`), 24 samples at slow_cold, sf_hot and fs_hot end within 50 +- 0.77%, and a calibration whose en drops for 80 ns during the magnitude bits ends on the undisturbed code.
+- The crossed corners (`make crossed`, `doc/crossed_corners.md`) break no block.
 
 ![Calibration at typ](doc/cal_typ.png)
 
-The plot shows the cal run at typ of the same CI run: the trim code converging bit by bit with done rising at 0.98 us after enable, the mean of sw over four carrier periods, and sw with the load voltage after done. It was drawn by `doc/plot_cal.py` from that run's `cal.txt` (`python3 doc/plot_cal.py build/signoff/dpa/spec/cal/typ/cal.txt 1.2 doc/cal_typ.png`, with matplotlib, which CI does not need).
-
+The plot shows the cal run at typ of the first circuit (commit d5192c8, schematic), drawn by `doc/plot_cal.py` from that run's `cal.txt`. It was not drawn again for the drawn core.
 
 ## Use
 
@@ -103,16 +114,19 @@ make test
 
 ## CPU time
 
-Wall time of each one-thread ngspice run in that CI run, while eight or more runs shared the 8 cores, so the CPU time of a run is close to or below these. The faults' reruns are not in the table.
+CPU time of each ngspice run in the CI run above, read every 15 s from the process times (a run shorter than that may be missed, and each figure may be up to 15 s short). The drawn cells' DRC in KLayout is not in the table.
 
-| Bench | Runs in CI | Minutes a run | Total minutes |
+| Bench | Runs in CI | CPU minutes a run | Total CPU minutes |
 |---|---|---|---|
-| cal (1.2 us from enable) | 5 | 28 | 139 |
-| trim (63 codes, 20 ns each) | 5 | 13 | 65 |
-| chain | 20 mismatch samples | 0.75 | 15 |
-| detector | 40 mismatch samples | 0.87 | 35 |
-| startup | 5 | 1.0 | 5.2 |
-| stability | 5 | 0.02 | 0.1 |
+| cal (1.12 us from enable, reltol 1e-3) | 5 | 16.5 to 19.3 | 88 |
+| trim (63 codes, 40 ns windows, 20 ps step limit, reltol 1e-3) | 5 | 14.7 to 15.6 | 76 |
+| chain | 20 mismatch samples | about 0.9 | 16 (18 runs seen) |
+| detector | 40 mismatch samples | 1.2 to 1.8 | 57 |
+| startup | 5 | 0.8 to 1.0 | 4.6 |
+| stability | 5 | under 0.25 | not seen |
+| fault swapped_comparator_inputs (cal at typ) | 1 | 19.1 | 19.1 |
+| fault long_feedback_resistor (startup) | 5 | about 0.8 | 4.1 |
+| dpa_detector: detector_settling | 3 | 3.1 to 3.3 | 9.8 |
+| dpa_driver, dpa_output, dpa_comparator benches | 3 each | under 0.7 | about 4 |
 
-The whole `.ci/run` took 53 minutes of wall time on 8 cores (271 CPU-minutes), against the 30 minutes aimed at. About 19 of those minutes are the two planted faults, one of which reruns cal at typ. The cal run alone is about 23 CPU-minutes, four to five times its budget, because every iteration evaluates about 300 PSP transistors at a step set by the 403 MHz edges.
-
+The whole `.ci/run` took 92.6 minutes of wall time on 8 cores, and its processes used 296 CPU-minutes. For its first hour it shared the cores with `make loop` and `make crossed` (8 to 10 other simulations), so the wall time is not what CI alone takes. At 296 CPU-minutes on 8 cores it cannot take less than 37 minutes, and the planted fault's cal rerun at typ (19 minutes) runs after the five cal runs, so we expect about 50 to 55 minutes alone, against the 45 minutes aimed at. cal and trim are still above their 10 CPU-minute budget on the extracted core.
