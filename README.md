@@ -16,7 +16,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 675d45c with an empty HOME, on 2026-12-20. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, "extracted" means every cell of the bench is drawn, and "schematic" means the bench holds only schematic analog cells. signoff words every row that involves a schematic cell as "on the schematic". The run ended SIGNOFF OPEN on `signoff/dpa.toml` and `signoff/dpa_detector.toml`, and SIGNOFF PASS on the other three configurations, with 3 of 3 planted faults caught.
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 675d45c with an empty HOME, on 2026-12-20. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The run ended SIGNOFF OPEN on `signoff/dpa.toml` and `signoff/dpa_detector.toml`, and SIGNOFF PASS on the other three configurations, with 3 of 3 planted faults caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -35,8 +35,8 @@ The driver, the output stage, the detector and the comparator are drawn in Magic
 | Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.7668 | % | fast_hot | 9.7668 | 13.176 | met on the schematic | mixed |
 | Largest duty change between adjacent trim codes | at most 0.6 | 0.57297 | % | sf_hot | 0.45119 | 0.57297 | met on the schematic | mixed |
 | Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | 0.53 | % | typ temp=85 vdd=1.08 sample 20 | -0.35 | 0.53 | met on the schematic | extracted |
-| Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.738 | deg | typ | 84.738 | 93.845 | met on the schematic | schematic |
-| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.084 | ns | sf_hot | 20.19 | 30.084 | met on the schematic | schematic |
+| Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.738 | deg | typ | 84.738 | 93.845 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
+| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.084 | ns | sf_hot | 20.19 | 30.084 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
 | Trimmed duty, model against transistors, in percentage points | at most 0.7 |  | % |  |  |  | not measured |  |
 | Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 |  | % |  |  |  | not measured (stretch) |  |
 | Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |  |
