@@ -13,7 +13,7 @@ Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) with DR
 
 ## Parasitics against the budgets
 
-Figures from `signoff extract` on the drawn cells (extracted layout, capacitance only).
+Figures from `signoff extract` runs on the layouts as committed (extracted layout, capacitance only).
 
 | Net | Wiring capacitance | Budget |
 |---|---|---|
@@ -40,6 +40,12 @@ The extraction holds no resistance, so the output stage's high-current path was 
 | sw to CB (TopMetal1) | 0.06 / 0.07 | none | 0.06 / 0.07 |
 
 The metal is below 1 ohm on every path. With the vias at their high-end values the two NMOS paths reach 1.60 and 1.29 ohm, because each strip stacks only five cuts over its own half (35 cuts on the NMOS drains, 40 on its sources). More cuts would bring them below 1 ohm. This is not done yet.
+
+## Known loose ends
+
+- The top level is not drawn. The driver brings gp and gn out on Metal3 at its right edge, while the output stage takes them on Metal2 about 11 um apart on its left side, so joining the two needs a short fan-out that no extraction holds yet.
+- In the extracted comparator one dummy carries a source area of 43 pF, because Magic gives it the whole vss tap diffusion. All its terminals are on vss, so it changes nothing.
+- The detector's carrier ripple at det_p is 0.22% of VDD peak to peak at fast_hot (0.14% at typ), above the 0.1% of the plan if that is read as peak to peak. The comparator integrates it away.
 
 ## Pictures
 
