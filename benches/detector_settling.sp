@@ -28,7 +28,8 @@ xsw sw sw_mux vdd 0 sg13g2_buf_4
 * ENABLE AND COMPARATOR CLOCK
 * The comparator is held in reset, as it is for the last 62 ns before every
 * strobe, so the filters see its input capacitance in that state. Strobing
-* it here would add its kickback, which is judged apart from settling.
+* it here would add its kickback, which the duty budget counts apart from
+* settling.
 Ven en_src 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 xen en en_src vdd 0 sg13g2_buf_1
 Vclk clk_src 0 0
