@@ -26,7 +26,7 @@ Cn inn 0 64f
 Vclk clk_src 0 pulse(0 {vdd} {tfirst} 100p 100p 62.4n {period})
 xclk clk clk_src vdd 0 sg13g2_buf_1
 
-* The SR latch powers up with out low, so the positive overdrive moves out
+* The SR latch is started with out low, so the positive overdrive moves out
 * up and the negative one moves it back down.
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
