@@ -35,8 +35,8 @@ cdone done 0 20f
 .save v(xdut.sw) v(load) v(en) v(done) v(xdut.sign) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0) v(xdut.half)
 .save i(vbuf) i(vdrv) i(vout) i(vcal)
 
-* Against reltol 1e-4 this moves the untrimmed duty by under 0.03% and the
-* power by under 0.01 dB at 0.6 of the CPU time. A last decision that is
+* Against reltol 1e-4 this moved the untrimmed duty by under 0.03% and the
+* power by under 0.01 dB in two thirds of the time. A last decision that is
 * marginal can still end one code apart.
 .options reltol=1e-3
 

@@ -40,8 +40,8 @@ rload load 0 50
 
 .control
 let trim_stop = trim_stop_s
-* A 20 ps step limit and reltol 1e-3 move every figure by less than 0.05% of
-* duty against 10 ps and 1e-4, at about half the CPU time.
+* Against a 10 ps step limit and reltol 1e-4 this moved the spans, the step
+* and the code-0 duty by at most 0.04% of duty at slow_cold.
 tran 5p $&trim_stop 0 20p
 set wr_singlescale
 set wr_vecnames

@@ -123,12 +123,12 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 ## The comparator's twin nets differed after the first drawing
 
-- Seen in the extracted comparator: dp and dn differed by 0.38 fF, because dn ran beside inp under the input quad, and xp and xn by 0.31 fF, because only xp ran beside the clock.
+- Seen in the extracted comparator (`signoff extract signoff/dpa_comparator.toml`, first drawing): dp and dn differed by 0.38 fF, because dn ran beside inp under the input quad, and xp and xn by 0.31 fF, because only xp ran beside the clock.
 - Fix: the tracks under the quad run inp, dp, dn, inn, and a second clock track runs beside xn. The differences are now 0.175 fF and 0.007 fF (budget 0.5 fF).
 
 ## The output stage's sw spine carried 149 fF of wiring
 
-- Seen in the first extraction of dpa_output: 149 fF at sw against the 100 fF budget, mostly sidewall coupling between the interleaved source and drain strips (about 150 aF per um on each metal).
+- Seen in the first extraction of dpa_output (`signoff extract signoff/dpa_output.toml`): 149 fF at sw against the 100 fF budget, mostly sidewall coupling between the interleaved source and drain strips (about 150 aF per um on each metal).
 - Fix: each strip's vias stack over its own half only, with no full-length Metal2, contacts and Metal1 cover 90% of each strip, and an 8 um Metal3 spine runs between the devices. sw now carries 94.6 fF of wiring.
 
 ## The DC block is drawn as three units past the generator's default size
