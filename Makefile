@@ -5,9 +5,9 @@ CELLS    := dpa_buffer dpa_dac dpa_driver dpa_output dpa_detector dpa_comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-BENCH_INCLUDES := build/benches/trim_codes.inc
+BENCH_INCLUDES := build/benches/trim_codes.inc build/benches/step_codes.inc
 
-.PHONY: all netlists layouts layout-plots logic benches python test cal loop crossed clean
+.PHONY: all netlists layouts layout-plots logic benches python test cal loop crossed band clean
 
 all: netlists layouts logic benches
 
@@ -48,16 +48,24 @@ layout-plots: layouts
 # GENERATED BENCH SOURCES
 benches: $(BENCH_INCLUDES)
 
-build/benches/%.inc: benches/%.py
+build/benches/trim_codes.inc: benches/trim_codes.py
 	@mkdir -p build/benches
-	$(PYTHON) $< > $@
+	$(PYTHON) $< trim > $@
+
+build/benches/step_codes.inc: benches/trim_codes.py
+	@mkdir -p build/benches
+	$(PYTHON) $< steps > $@
 
 # TRIM LOGIC FOR D_COSIM
-logic: build/logic/dpa_sar_cosim
+logic: build/logic/dpa_sar_cosim build/logic/dpa_model_run
 
 build/logic/dpa_sar_cosim: rtl/dpa_sar.sv rtl/dpa_sar_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
+
+build/logic/dpa_model_run: rtl/dpa_sar.sv model/dpa_model.sv model/dpa_model_run.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-sensitivity-entire-array -o $@ $^
 
 # PYTHON PACKAGES FOR THE MEASUREMENTS AND TESTS
 python: build/python.stamp
@@ -99,6 +107,11 @@ test: netlists layouts logic benches python
 loop: all python
 	signoff sim signoff/loop.toml cal --out build/signoff/loop > build/loop.txt; \
 	status=$$?; cat build/loop.txt; exit $$status
+
+band: all python
+	signoff sim signoff/dpa.toml cal --corner typ,sf_hot --at fc=4.02e8,4.05e8 -j 2 \
+	    --out build/signoff/band > build/band.txt; \
+	status=$$?; cat build/band.txt; exit $$status
 
 crossed: all python
 	signoff sim signoff/crossed.toml stability startup chain detector \

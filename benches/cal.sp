@@ -1,6 +1,6 @@
 dpa calibration transient from enable, into the off-chip L and 50 ohm
-.include ../spice/dpa_top.spice
-.include ../spice/dpa_inductor.spice
+.include $ROOT/spice/dpa_top.spice
+.include $ROOT/spice/dpa_inductor.spice
 
 .param fc=403meg tclk=125n ten=30n tstop=1.12u
 .param tdrop=10u drop=80n

@@ -180,6 +180,29 @@ def chain_figures(waves, vdd):
     }
 
 
+MODEL_KNOTS = (4, 8, 16, 24, 31)
+
+
+def steps_figures(waves, vdd):
+    """The model's duty at its fitting codes, untrimmed power and average-versus-crossing gap, from the stepped chain."""
+    time, sw = waves["time"], column(waves, "sw")
+    codes = [0.0, *(float(knot) for knot in MODEL_KNOTS), *(-float(knot) for knot in MODEL_KNOTS)]
+    segments = {segment[2]: segment for segment in code_segments(waves, vdd)}
+    if sorted(segments) != sorted(codes):
+        raise MeasureError(f"the record holds codes {sorted(segments)}, not {sorted(codes)}")
+    duty = {code: settled_duty(waves, vdd, segments[code])[0] for code in codes}
+    start, stop, _ = segments[0.0]
+    middle = (start + stop) / 2
+    frequency = carrier_frequency(waves, vdd, middle)
+    fundamental, _ = harmonics(time, column(waves, "load"), middle, stop, frequency)
+    figures = {"duty_code0_pct": duty[0.0]}
+    figures.update({f"duty_up{knot}_pct": duty[float(knot)] for knot in MODEL_KNOTS})
+    figures.update({f"duty_down{knot}_pct": duty[-float(knot)] for knot in MODEL_KNOTS})
+    figures["gap_pct"] = duty[0.0] - average_duty(time, sw, vdd, middle, stop)
+    figures["pout_code0_dbm"] = dbm(fundamental)
+    return figures
+
+
 def first_rise(time, value, level, what):
     found = crossings(time, value, level, True)
     if not len(found):
@@ -273,12 +296,12 @@ def cal_figures(waves, vdd):
     return figures
 
 
-BENCHES = {"cal": cal_figures, "trim": trim_figures, "chain": chain_figures}
+BENCHES = {"cal": cal_figures, "trim": trim_figures, "chain": chain_figures, "steps": steps_figures}
 
 
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
-        print("usage: measure.py cal|trim|chain [FILE]", file=sys.stderr)
+        print("usage: measure.py cal|trim|chain|steps [FILE]", file=sys.stderr)
         return 2
     bench = arguments[0]
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -26,10 +26,12 @@ module dpa_sar (
 
     // SEARCH, CLOCKED BY VALID
     // A strobe without a decision gives no valid edge, so the same bit is tried again.
+    // The registers are cleared by en itself rather than by run, so each of
+    // them sees the clearing edge even where run was already low.
     logic [2:0] step;           // decisions taken so far
 
-    always_ff @(posedge valid or negedge run)
-        if (!run) begin
+    always_ff @(posedge valid or negedge en)
+        if (!en) begin
             step <= 3'd0;
             sign <= 1'b0;
             mag  <= 5'd0;

@@ -1,0 +1,119 @@
+"""Decks written at the sign-off corner, run side by side, and the loop model run on their figures."""
+
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = "build/logic/dpa_sar_cosim"
+MODEL = ROOT / "build/logic/dpa_model_run"
+KNOTS = (4, 8, 16, 24, 31)
+MODEL_INPUTS = ("duty_code0_pct", *(f"duty_up{knot}_pct" for knot in KNOTS), *(f"duty_down{knot}_pct" for knot in KNOTS),
+                "offset_pct", "gap_pct", "pout_code0_dbm")
+INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?(\$ROOT/[^'\"\s]+)['\"]?\s*$")
+FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b).*|simulation\(s\) aborted|timestep too small|unable to open input file|"
+                    r"undefined parameter")
+MODEL_LINE = re.compile(r"(?m)^model set=(\d+) code=(\S+) duty_pct=(\S+) pout_dbm=(\S+) done_ns=(\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+
+def project_text(path):
+    """A project file with its project includes written out in place and $ROOT filled in."""
+    text = INCLUDE.sub(lambda match: project_text(Path(match[1].replace("$ROOT", str(ROOT)))), path.read_text())
+    return text.replace("$ROOT", str(ROOT))
+
+
+def write_deck(template, folder, header, netlist, extra=()):
+    """The deck at this corner: models and cells first, the corner's parameters again at the end."""
+    lines = project_text(ROOT / template).split("\n")
+    title, body = lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
+    # The deck's own defaults come after the header, so the corner's values
+    # are repeated below them. ngspice loses a twice-defined parameter that
+    # stands without braces unless some spare ones follow.
+    corner = [line for line in Path(header).read_text().split("\n") if line.lower().startswith(".param")]
+    spare = ".param " + " ".join(f"deck_spare{number}=0" for number in range(100))
+    text = "\n".join([title, f".include {header}", f".include {netlist}", *body, *corner, *extra, spare, ".end", ""])
+    text = text.replace(f'"{ROOT}/{COSIM}"', '"./dpa_sar_cosim"')
+    folder.mkdir(parents=True, exist_ok=True)
+    if "./dpa_sar_cosim" in text:
+        # ngspice lowers the case of a path in sim_args, so the logic is linked here.
+        link = folder / "dpa_sar_cosim"
+        link.unlink(missing_ok=True)
+        link.symlink_to(ROOT / COSIM)
+    deck = folder / Path(template).name
+    deck.write_text(text)
+    return deck
+
+
+# RUNS
+
+def run_decks(decks, parallel=3):
+    """Runs the decks, at most parallel at a time, one ngspice each; any failure stops the rest."""
+    waiting, running = list(decks), {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < parallel:
+                deck = waiting.pop(0)
+                with open(deck.parent / "run.log", "w") as log:
+                    running[deck] = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
+                                                     stdout=log, stderr=subprocess.STDOUT)
+            for deck, process in list(running.items()):
+                code = process.poll()
+                if code is None:
+                    continue
+                del running[deck]
+                found = FAILED.search((deck.parent / "run.log").read_text(errors="replace"))
+                if code != 0 or found:
+                    raise BenchError(f"ngspice failed on {deck.parent / deck.name}: "
+                                     + (found[0].strip() if found else f"exit code {code}"))
+            time.sleep(0.5)
+    finally:
+        for process in running.values():
+            process.kill()
+
+
+def printed(log, name):
+    """The one value that a deck printed under name."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError(f"{log} holds {len(found)} values of {name}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{log} holds {name} = {found[0]}")
+
+
+# MODEL
+
+def check_inputs(parameters):
+    """Model inputs must be numbers that a working chain can give."""
+    for name in MODEL_INPUTS:
+        value = parameters.get(name)
+        if not isinstance(value, float) or value != value or abs(value) == float("inf"):
+            raise BenchError(f"the block figure {name} is missing or not a number")
+    up = [parameters["duty_code0_pct"], *(parameters[f"duty_up{knot}_pct"] for knot in KNOTS)]
+    down = [parameters["duty_code0_pct"], *(parameters[f"duty_down{knot}_pct"] for knot in KNOTS)]
+    if any(high <= low for low, high in zip(up, up[1:])) or any(low >= high for high, low in zip(down, down[1:])):
+        raise BenchError(f"the duty does not move monotonically with the code: up {up}, down {down}")
+    if not 30 < parameters["duty_code0_pct"] < 70:
+        raise BenchError(f"the untrimmed duty {parameters['duty_code0_pct']}% is outside any working chain")
+
+
+def run_model(folder, sets):
+    """One model calibration for each parameter set; (code, duty, power, done time in ns) of each."""
+    for parameters in sets:
+        check_inputs(parameters)
+    path = folder / "model_params.txt"
+    path.write_text("".join(" ".join(f"{one[name]:.6f}" for name in MODEL_INPUTS) + "\n" for one in sets))
+    done = subprocess.run(["vvp", "-n", str(MODEL), f"+params={path}"], capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    found = MODEL_LINE.findall(done.stdout)
+    if done.returncode != 0 or [int(line[0]) for line in found] != list(range(len(sets))):
+        raise BenchError(f"the model failed or printed {len(found)} results for {len(sets)} sets; see {folder / 'model.log'}")
+    return [tuple(map(float, line[1:])) for line in found]

@@ -1,0 +1,90 @@
+"""Prints the datasheet's table of rows, with worst corner, margin, source and untrimmed spread, from a sign-off run."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+# Where each bench's figures come from in this design.
+MIXED = "extracted core, buffer and DAC schematic"
+SOURCES = {
+    "cal": MIXED, "trim": MIXED, "chain": MIXED, "detector": "extracted",
+    "stability": MIXED, "startup": MIXED, "model_mc": "model, fed by schematic and extracted block runs",
+    "logic": "RTL in Icarus and Verilator", "flow": "routed netlist, OpenSTA",
+}
+UNTRIMMED = {"duty_trimmed": "untrimmed_duty", "function_typ": "untrimmed_duty", "duty_trimmed_1pct": "untrimmed_duty",
+             "h2": "untrimmed_h2"}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}")
+    values = {}
+    for row in rows:
+        try:
+            values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{path} holds a line that is not row, where, value: {row}")
+    return values
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(limits_path, values, prefix=""):
+    limits = tomllib.loads(Path(limits_path).read_text())
+    lines = ["| Row | Limit | Worst | Where | Margin | Source | Untrimmed, least to greatest |",
+             "|---|---|---|---|---|---|---|"]
+    for spec in limits.get("spec", []):
+        name, unit = spec["name"], spec.get("unit", "")
+        about = spec["about"].replace("|", "\\|")
+        found = values.get(name)
+        limit = " and ".join(f"{word} {number(spec[key])} {unit}".strip()
+                             for key, word in (("min", "at least"), ("max", "at most")) if key in spec) or "printed"
+        source = SOURCES.get(spec["figure"].split(".")[0], spec["figure"].split(".")[0])
+        if not found:
+            lines.append(f"| {prefix}{about} | {limit} | not measured | | | {source} | |")
+            continue
+        if "min" in spec and "max" in spec:
+            margins = [(min(value - spec["min"], spec["max"] - value), where, value) for where, value in found]
+        elif "min" in spec:
+            margins = [(value - spec["min"], where, value) for where, value in found]
+        elif "max" in spec:
+            margins = [(spec["max"] - value, where, value) for where, value in found]
+        else:
+            margins = [(math.nan, where, value) for where, value in found]
+        margin, where, worst = min(margins, key=lambda item: item[0] if not math.isnan(item[0]) else 0)
+        untrimmed = ""
+        if spec["name"] in UNTRIMMED and values.get(UNTRIMMED[spec["name"]]):
+            spread = [value for _, value in values[UNTRIMMED[spec["name"]]]]
+            untrimmed = f"{number(min(spread))} to {number(max(spread))} {unit}"
+        shown = "" if math.isnan(margin) else f"{number(margin)} {unit}".strip()
+        lines.append(f"| {prefix}{about} | {limit} | {number(worst)} {unit} | {where} | {shown} | {source} | {untrimmed} |")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True, help="the run's folder, holding spec/values.csv")
+    parser.add_argument("--limits", required=True, help="the limits file of that configuration")
+    options = parser.parse_args(arguments)
+    try:
+        print(table(options.limits, read_values(Path(options.run) / "spec" / "values.csv")))
+    except (TableError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet_rows.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,204 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import cal  # noqa: E402
+import measure  # noqa: E402
+import model_mc  # noqa: E402
+from test_measure import CARRIER_HZ, VDD, code_record, write  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+KNOTS = (4, 8, 16, 24, 31)
+STEP_CODES = [0, *KNOTS, *(-knot for knot in KNOTS)]
+MODEL = ROOT / "build" / "logic" / "dpa_model_run"
+
+
+def law(code):
+    """Unequal slopes up and down, so a swapped side shows."""
+    return 53.0 + (0.40 * code if code > 0 else 0.35 * code)
+
+
+def steps_record(path, offset_volts=0.0, amplitude=0.35):
+    columns = code_record(STEP_CODES, law)
+    time = columns["time"]
+    columns["v(sw)"] = columns["v(sw)"] + offset_volts
+    columns = {"time": time, "carrier": np.full_like(time, CARRIER_HZ),
+               "load": amplitude * np.sin(2 * math.pi * CARRIER_HZ * time), **columns}
+    return write(path, columns)
+
+
+def inputs(shift=0.0, **changes):
+    found = {"duty_code0_pct": law(0) + shift, "offset_pct": 0.1, "gap_pct": 0.2, "pout_code0_dbm": 0.0}
+    found.update({f"duty_up{knot}_pct": law(knot) + shift for knot in KNOTS})
+    found.update({f"duty_down{knot}_pct": law(-knot) + shift for knot in KNOTS})
+    found.update(changes)
+    return found
+
+
+# BLOCK FIGURES
+
+def test_steps_known_answer(tmp_path):
+    figures = measure.steps_figures(measure.read_waveforms(steps_record(tmp_path / "steps.txt")), VDD)
+    assert figures["duty_code0_pct"] == pytest.approx(53.0, abs=0.02)
+    assert figures["duty_up16_pct"] == pytest.approx(59.4, abs=0.02)
+    assert figures["duty_down16_pct"] == pytest.approx(47.4, abs=0.02)
+    assert figures["duty_up31_pct"] == pytest.approx(65.4, abs=0.02)
+    assert figures["duty_down31_pct"] == pytest.approx(42.15, abs=0.02)
+    assert figures["gap_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["pout_code0_dbm"] == pytest.approx(measure.dbm(0.35), abs=0.02)
+
+
+def test_steps_gap_sign(tmp_path):
+    # sw lifted by 1% of VDD: its average rises by a whole point, its crossings hardly move
+    figures = measure.steps_figures(measure.read_waveforms(steps_record(tmp_path / "steps.txt", offset_volts=0.012)), VDD)
+    assert figures["gap_pct"] == pytest.approx(-0.96, abs=0.1)
+
+
+def test_steps_need_every_code(tmp_path):
+    columns = code_record([code for code in STEP_CODES if code != 24], law)
+    time = columns["time"]
+    path = write(tmp_path / "steps.txt", {"time": time, "carrier": np.full_like(time, CARRIER_HZ),
+                                          "load": 0.3 * np.sin(2 * math.pi * CARRIER_HZ * time), **columns})
+    with pytest.raises(measure.MeasureError):
+        measure.steps_figures(measure.read_waveforms(path), VDD)
+
+
+def test_detector_offset_read():
+    assert blocks.printed(CASES / "detector_ok.log", "offset_pct") == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("case", ["detector_no_flip.log", "detector_garbled.log", "detector_absent.log"])
+def test_detector_offset_missing_or_garbled(case):
+    with pytest.raises((blocks.BenchError, OSError)):
+        blocks.printed(CASES / case, "offset_pct")
+
+
+# CAL BENCH
+
+def cal_folder(tmp_path, detector):
+    (tmp_path / "steps").mkdir()
+    (tmp_path / "detector").mkdir()
+    steps_record(tmp_path / "steps" / "steps.txt")
+    if detector:
+        (tmp_path / "detector" / "run.log").write_text((CASES / detector).read_text())
+    return tmp_path
+
+
+@pytest.mark.parametrize("detector", ["detector_no_flip.log", "detector_garbled.log", None])
+def test_cal_fails_on_a_bad_detector_result(tmp_path, detector):
+    with pytest.raises((blocks.BenchError, OSError)):
+        cal.figures(cal_folder(tmp_path, detector), VDD)
+
+
+def test_cal_fails_on_a_garbled_steps_record(tmp_path):
+    folder = cal_folder(tmp_path, "detector_ok.log")
+    text = (folder / "steps" / "steps.txt").read_text().split("\n")
+    text[500] = text[500].replace("e", "x", 1)
+    (folder / "steps" / "steps.txt").write_text("\n".join(text))
+    with pytest.raises(measure.MeasureError):
+        cal.figures(folder, VDD)
+
+
+def test_cal_fails_without_its_transient(tmp_path):
+    # the block results are good, so the bench gets as far as the missing cal record
+    with pytest.raises(measure.MeasureError):
+        cal.figures(cal_folder(tmp_path, "detector_ok.log"), VDD)
+
+
+# MODEL
+
+needs_model = pytest.mark.skipif(not MODEL.exists(), reason="build/logic/dpa_model_run is built by make logic")
+
+
+def expected_code(parameters):
+    """Where a search with a half unit must end: the last magnitude still short of the flip point, plus half."""
+    flip = 50.0 + parameters["offset_pct"] + parameters["gap_pct"]
+    knots = [0, *KNOTS]
+    up = [parameters["duty_code0_pct"], *(parameters[f"duty_up{knot}_pct"] for knot in KNOTS)]
+    down = [parameters["duty_code0_pct"], *(parameters[f"duty_down{knot}_pct"] for knot in KNOTS)]
+    lower = parameters["duty_code0_pct"] > flip
+    curve = down if lower else up
+    duty = [float(np.interp(magnitude, knots, curve)) for magnitude in range(32)]
+    last = max(magnitude for magnitude in range(32) if (duty[magnitude] > flip) == lower)
+    return (-1 if lower else 1) * (last + 0.5)
+
+
+@needs_model
+@pytest.mark.parametrize("offset", [-3.3, -1.0, 0.1, 2.05, 7.9])
+def test_model_ends_where_the_search_must(tmp_path, offset):
+    parameters = inputs(offset_pct=offset)
+    [(code, duty, _, done_ns)] = blocks.run_model(tmp_path, [parameters])
+    assert code == expected_code(parameters)
+    assert 0 < done_ns < 1100
+    assert abs(duty - (50.0 + offset + 0.2)) <= 0.21
+
+
+@needs_model
+def test_model_trims_both_ways(tmp_path):
+    # untrimmed duty above and below 50%: the code's sign follows
+    [(high_code, *_), (low_code, *_)] = blocks.run_model(tmp_path, [inputs(), inputs(shift=-5.5, offset_pct=-0.2)])
+    assert high_code < 0 < low_code
+
+
+@pytest.mark.parametrize("change", [{"offset_pct": float("nan")}, {"duty_up8_pct": 50.0}, {"duty_code0_pct": 85.0}])
+def test_model_refuses_bad_inputs(tmp_path, change):
+    with pytest.raises(blocks.BenchError):
+        blocks.run_model(tmp_path, [inputs(**change)])
+
+
+def test_model_refuses_a_missing_input(tmp_path):
+    parameters = inputs()
+    del parameters["gap_pct"]
+    with pytest.raises(blocks.BenchError):
+        blocks.run_model(tmp_path, [parameters])
+
+
+@needs_model
+def test_model_runner_refuses_a_short_line(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("53 54 55 56 57\n")
+    done = subprocess.run(["vvp", "-n", str(MODEL), f"+params={path}"], capture_output=True, text=True)
+    assert "model set=" not in done.stdout
+    assert done.returncode != 0 or "error" in done.stdout
+
+
+# MONTE CARLO
+
+HEADER = """* slow_cold
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.option seed=1 method=gear reltol=1e-4
+.temp -20
+"""
+
+
+def test_mismatch_header(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    text = model_mc.mismatch_header(tmp_path / "header.spice", 107)
+    assert "cornerMOSlv.lib mos_ss_mismatch" in text and "cornerRES.lib res_wcs_mismatch" in text
+    assert "cornerCAP.lib cap_wcs_mismatch" in text and "hbt_wcs\n" in text
+    assert ".option seed=107 method=gear" in text
+
+
+def test_mismatch_header_needs_every_section(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER.replace(".lib /kit/models/cornerRES.lib res_wcs\n", ""))
+    with pytest.raises(blocks.BenchError):
+        model_mc.mismatch_header(tmp_path / "header.spice", 107)
+
+
+def test_spread_refuses_identical_samples():
+    with pytest.raises(blocks.BenchError):
+        model_mc.spread([0.25] * 10, "detector offset")
+    mean, sigma = model_mc.spread([0.1, 0.3, 0.2, 0.4], "detector offset")
+    assert mean == pytest.approx(0.25) and sigma == pytest.approx(np.std([0.1, 0.3, 0.2, 0.4], ddof=1))

@@ -176,3 +176,15 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Seen in the cal runs of `make loop` on commit 244aec1 (drawn cells extracted): after trim, H2 is -30.2 dBc at slow_cold, -33.2 at fs_hot, -38.3 at typ and sf_hot and -51.1 at fast_hot, with the trimmed duty within 0.2% of 50% everywhere. The first circuit gave -41.4 dBc at slow_cold.
 - Cause: during the dead time sw is moved by the load current alone, which helps one edge and holds back the other, so the edges differ in shape even at 50% crossing duty. The driver's resize for a real dead time made it 45 to 51 ps at slow_cold against 16 to 26 ps at the other corners, and H2 follows it.
 - Not changed. The row (-27 dBc) is met with about 3 dB to spare at slow_cold, and a shorter dead time at slow_cold would bring back the overlap at fast_hot. The efficiency rose by 2 to 3 points with the resize.
+
+## A binary-weighted duty law missed the sink side's curvature
+
+- Seen in the first cal bench with the model at typ (drawn cells extracted, design time, `signoff sim signoff/dpa.toml cal --corner typ`). The first model weighed the 16 unit and the lower units apart, from a stepped chain at codes 0, +-16 and +-31. The 16 unit moved the duty by 5.75% up and 6.05% down, and the lower units by 0.358 and 0.328 %/code.
+- Cause: the sink side is not linear in the code. From code 0 the duty falls by 1.71% over the first four codes and by 1.49% over the next four, then by about 0.34 %/code. At code -8 the binary law would have read 50.60% against the 50.03% measured, and the search ends near there at typ.
+- Fix: the model follows straight lines between the duties measured at codes 0, +-4, +-8, +-16, +-24 and +-31 (`benches/cal_steps.sp`). The same run then gave the model code -7.5 and 50.21% against the transistors' -7.5 and 50.18%.
+
+## The SAR kept a random state while en was low
+
+- Seen in the logic bench (`tb/run.sh`) in Verilator with random initial values, and en falling 1 ns after the start: at seeds 6, 13 and 14 the code stayed at a random value with done high, or the search went on from a random step, and the run ended off its expected code (12 failed checks).
+- Cause: the search registers were cleared by run, the synchroniser's output. Where the registers came up with run already low, run never fell, so simulation never applied the clear. A netlist would hold them cleared by the level on the clear pins, but the RTL as simulated and cosimulated did not.
+- Fix: the search registers take their clear from en itself. run still gates cmp_en, so no strobe comes before the synchronised release. The bench now ends with no failed check in Icarus and Verilator, and the planted fault that makes the synchroniser's clear synchronous fails 98 checks in each.
