@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 BENCH_INCLUDES := build/benches/trim_codes.inc build/benches/step_codes.inc
 
-.PHONY: all netlists layouts layout-plots logic benches python test cal loop crossed band clean
+.PHONY: all netlists layouts layout-plots logic logic-bench flow benches python test cal loop crossed band datasheet-plots clean
 
 all: netlists layouts logic benches
 
@@ -67,6 +67,14 @@ build/logic/dpa_model_run: rtl/dpa_sar.sv model/dpa_model.sv model/dpa_model_run
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-sensitivity-entire-array -o $@ $^
 
+# LOGIC TESTBENCH AND ROUTED LOGIC
+# Both also run in CI as command benches of signoff/dpa.toml.
+logic-bench: logic
+	sh tb/run.sh
+
+flow:
+	bash flow/run.sh
+
 # PYTHON PACKAGES FOR THE MEASUREMENTS AND TESTS
 python: build/python.stamp
 
@@ -101,9 +109,25 @@ test: netlists layouts logic benches python
 	done; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# DATASHEET PLOTS
+# The PNGs in doc/ from a finished sign-off run and the band runs. LABEL
+# names the run in every footnote, e.g. LABEL="CI run on commit 1a2b3c4".
+RUN  ?= build/signoff/dpa
+BAND ?= build/signoff/band
+
+datasheet-plots: build/doc-python.stamp
+	@test -n "$(LABEL)" || { echo "set LABEL to name the run, e.g. LABEL='CI run on commit 1a2b3c4'"; exit 1; }
+	$(PYTHON) doc/plot_datasheet.py --run $(RUN) --band $(BAND) --label "$(LABEL)" --out doc
+
+build/doc-python.stamp: doc/requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	touch $@
+
 # RECORDED RUNS OUTSIDE CI
 # cal with eight mismatch samples at three corners and with en dropped once,
-# then the shortest bench of each block at the crossed corners.
+# the shortest bench of each block at the crossed corners, and cal with the
+# carrier at the band edges.
 loop: all python
 	signoff sim signoff/loop.toml cal --out build/signoff/loop > build/loop.txt; \
 	status=$$?; cat build/loop.txt; exit $$status

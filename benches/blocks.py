@@ -1,9 +1,13 @@
 """Decks written at the sign-off corner, run side by side, and the loop model run on their figures."""
 
+import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
+
+import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = "build/logic/dpa_sar_cosim"
@@ -117,3 +121,23 @@ def run_model(folder, sets):
     if done.returncode != 0 or [int(line[0]) for line in found] != list(range(len(sets))):
         raise BenchError(f"the model failed or printed {len(found)} results for {len(sets)} sets; see {folder / 'model.log'}")
     return [tuple(map(float, line[1:])) for line in found]
+
+
+# COMMAND BENCH
+
+def command_main(script, bench):
+    """Runs bench(folder, header, netlist, vdd) in the sign-off environment and prints its figures."""
+    try:
+        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"{script}: the sign-off environment is incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        found = bench(folder, header, netlist, vdd)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

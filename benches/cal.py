@@ -1,8 +1,6 @@
 """The cal bench: block runs for the model beside the calibration transient, then the model at the same corner."""
 
-import os
 import sys
-from pathlib import Path
 
 import blocks
 import measure
@@ -29,22 +27,5 @@ def figures(folder, vdd):
     return {**cal, **inputs, **model}
 
 
-def main():
-    try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"cal.py: the sign-off environment is incomplete: {error}", file=sys.stderr)
-        return 2
-    try:
-        found = cal_bench(folder, header, netlist, vdd)
-    except (blocks.BenchError, measure.MeasureError, OSError) as error:
-        print(f"cal.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(blocks.command_main("cal.py", cal_bench))

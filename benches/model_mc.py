@@ -1,6 +1,5 @@
 """Monte Carlo of the loop model, fed by the kit's mismatch sections through block runs with fixed seeds."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -85,25 +84,12 @@ def figures(folder, vdd):
     }
 
 
-def main():
-    try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model_mc.py: the sign-off environment is incomplete: {error}", file=sys.stderr)
-        return 2
-    try:
-        if "_mismatch" in Path(header).read_text():
-            raise blocks.BenchError("the header already holds mismatch models; this bench draws its own samples")
-        blocks.run_decks(sample_decks(folder, header, netlist))
-        found = figures(folder, vdd)
-    except (blocks.BenchError, measure.MeasureError, OSError) as error:
-        print(f"model_mc.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def model_mc_bench(folder, header, netlist, vdd):
+    if "_mismatch" in Path(header).read_text():
+        raise blocks.BenchError("the header already holds mismatch models; this bench draws its own samples")
+    blocks.run_decks(sample_decks(folder, header, netlist))
+    return figures(folder, vdd)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(blocks.command_main("model_mc.py", model_mc_bench))

@@ -111,7 +111,9 @@ endmodule
 
 // WHOLE LOOP
 // The chip-level model: dpa_sar from rtl/ around the analog part.
-module dpa_model (
+module dpa_model #(
+    parameter real DECIDE_NS = 10.0    // comparator, strobe to decision
+) (
     input  logic       cal_clk,
     input  logic       en,
     input  real        duty_code0,
@@ -143,7 +145,7 @@ module dpa_model (
         .cmp_en(cmp_en)
     );
 
-    dpa_model_analog analog (
+    dpa_model_analog #(.DECIDE_NS(DECIDE_NS)) analog (
         .cal_clk   (cal_clk),
         .en        (en),
         .cmp_en    (cmp_en),

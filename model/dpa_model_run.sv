@@ -9,8 +9,10 @@ module dpa_model_run;
     localparam real RUN_NS        = 1090.0;  // from en to the end of the cal bench
     localparam real OFF_NS        = 400.0;   // en low between two sets
 
+    // en starts high so that its first fall applies the asynchronous clears,
+    // which an event-driven simulator does only on an edge.
     logic       cal_clk = 1'b0;
-    logic       en = 1'b0;
+    logic       en = 1'b1;
     logic       done, sign, half;
     logic [4:0] mag;
     real        duty_code0, offset, gap, pout_code0;

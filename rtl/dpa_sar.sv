@@ -26,8 +26,10 @@ module dpa_sar (
 
     // SEARCH, CLOCKED BY VALID
     // A strobe without a decision gives no valid edge, so the same bit is tried again.
-    // The registers are cleared by en itself rather than by run, so each of
-    // them sees the clearing edge even where run was already low.
+    // The registers are cleared by en itself, so each of them sees the
+    // clearing edge even where run was already low. They hold their cleared
+    // state until run rises, so a strobe already under way when en returns,
+    // or a valid edge close to en's release, moves nothing.
     logic [2:0] step;           // decisions taken so far
 
     always_ff @(posedge valid or negedge en)
@@ -37,7 +39,7 @@ module dpa_sar (
             mag  <= 5'd0;
             half <= 1'b0;
             done <= 1'b0;
-        end else if (!done) begin
+        end else if (run && !done) begin
             step <= step + 3'd1;
             if (step == 3'd0) begin
                 sign <= cmp;

@@ -1,7 +1,9 @@
 // Self-checking bench of the trim logic in the loop model, for Icarus and Verilator.
 `timescale 1ns / 1ps
 
-module dpa_sar_tb;
+module dpa_sar_tb #(
+    parameter real DECIDE_NS = 10.0    // the comparator's decision time in the model
+);
 
     localparam real CLK_PERIOD_NS = 125.0;
     localparam real CLK_DELAY_NS  = 5.0;       // first rising cal_clk edge
@@ -35,7 +37,7 @@ module dpa_sar_tb;
         duty_down = '{51.04, 49.52, 46.56, 43.68, 41.16};
     end
 
-    dpa_model loop (.*);
+    dpa_model #(.DECIDE_NS(DECIDE_NS)) loop (.*);
 
     logic cmp_en, valid;
 
@@ -68,7 +70,9 @@ module dpa_sar_tb;
     bit  low_watch = 1'b0;
     real en_at = 0.0;
 
-    always @(posedge valid) begin
+    // Strobes are counted at the comparator's clock, because a decision
+    // under way when en drops can raise valid after en has returned.
+    always @(posedge loop.analog.cmp_clk) begin
         strobes = strobes + 1;
         if (hold_watch) late_strobes = late_strobes + 1;
     end

@@ -43,6 +43,18 @@ icarus_summary=$(summary "$OUT/icarus/bench.log") || exit 1
 grep '^FAIL ' "$OUT/icarus/bench.log" | head -n 20 >&2
 echo "Icarus bench: $icarus_summary"
 
+# A comparator as slow as at slow_cold leaves a decision under way when a
+# short en drop ends, so the bench runs again with 30 ns decisions.
+iverilog -g2012 -Wall -P dpa_sar_tb.DECIDE_NS=30.0 -o "$OUT/icarus/dpa_sar_tb_slow.vvp" $SOURCES \
+    > "$OUT/icarus/build_slow.log" 2>&1 \
+    || { cat "$OUT/icarus/build_slow.log" >&2; fail "Icarus build of the bench with a slow comparator failed"; }
+vvp -n "$OUT/icarus/dpa_sar_tb_slow.vvp" > "$OUT/icarus/bench_slow.log" 2>&1 \
+    || fail "Icarus bench with a slow comparator exited with an error, see $OUT/icarus/bench_slow.log"
+slow_failures=$(figure failures "$OUT/icarus/bench_slow.log") || exit 1
+slow_summary=$(summary "$OUT/icarus/bench_slow.log") || exit 1
+grep '^FAIL ' "$OUT/icarus/bench_slow.log" | head -n 20 >&2
+echo "Icarus bench, 30 ns decisions: $slow_summary"
+
 # ICARUS RESET TEST
 iverilog -g2012 -Wall -o "$OUT/icarus/dpa_sar_reset_tb.vvp" tb/dpa_sar_reset_tb.sv rtl/dpa_sar.sv \
     > "$OUT/icarus/reset_build.log" 2>&1 \
@@ -95,5 +107,5 @@ done
 echo "Verilator power-up runs at seeds 2 to 16: $power_up_failures failed checks, missed at seeds:${power_up_missed:- none}"
 
 # FIGURES
-echo "failures = $((icarus_failures + lint_warnings + verilator_failures + power_up_failures))"
+echo "failures = $((icarus_failures + slow_failures + lint_warnings + verilator_failures + power_up_failures))"
 echo "unknown_outputs = $unknown_outputs"

@@ -85,7 +85,7 @@ make cal
 make test
 ```
 
-Until the model exists, `make cal` prints every cal figure and then exits with an error, because the locked model_agreement row is now printed by the cal bench (`cal.model_gap_pct`) and reads as not measured. `make test` is what CI runs, after `.ci/run` has installed make and patch. Three more targets are recorded outside CI: `make loop` (cal with eight mismatch samples at slow_cold, sf_hot and fs_hot, and with en dropped during the magnitude bits, recorded in `doc/loop_runs.md`), `make crossed` (the shortest bench of each block at the crossed corners, recorded in `doc/crossed_corners.md`) and `make layout-plots` (the pictures in `doc/layout.md`, with the Python that has the klayout module). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make cal` prints every figure of the cal bench at typ: the block runs that feed the model, the calibration transient, and the model's final code and trimmed duty beside the transistors'. `make test` is what CI runs, after `.ci/run` has installed make and patch. More targets are recorded outside CI: `make loop` (cal with eight mismatch samples at slow_cold, sf_hot and fs_hot, and with en dropped during the magnitude bits, recorded in `doc/loop_runs.md`), `make crossed` (the shortest bench of each block at the crossed corners, recorded in `doc/crossed_corners.md`), `make band` (cal at typ and sf_hot with the carrier at 402 and 405 MHz, drawn in `doc/datasheet.md`), `make datasheet-plots` (the datasheet's plots from a named run) and `make layout-plots` (the pictures in `doc/layout.md`, with the Python that has the klayout module). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -94,10 +94,13 @@ Until the model exists, `make cal` prints every cal figure and then exits with a
 | signoff | the project's sign-off: runs every bench at every corner and judges each figure against `signoff/dpa.limits.toml` |
 | ngspice 45 with d_cosim | every bench, and the trim logic in the loop through Icarus |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
-| Icarus Verilog | the trim logic for d_cosim |
+| Icarus Verilog | the trim logic for d_cosim, the loop model, the logic testbench and its reset test |
+| Verilator | lint of the trim logic, and the logic testbench again |
+| OpenROAD flow scripts, Yosys | the trim logic through the kit's stock flow (`flow/`) |
 | Magic, netgen, KLayout | drawing the core from `layout/*.tcl`, LVS, extraction, and the kit's DRC deck, all run by signoff |
 | IHP SG13G2 PDK | models, standard cells (transistor level), Magic and KLayout technology |
-| Python 3 with NumPy and pytest | `benches/measure.py` with its tests, and `benches/trim_codes.py` |
+| Python 3 with NumPy and pytest | the measurement and command-bench scripts in `benches/` with their tests |
+| Python 3 with Matplotlib | the datasheet's plots (`doc/requirements.txt`), outside CI |
 
 ## Layout of the repository
 
@@ -107,7 +110,10 @@ Until the model exists, `make cal` prints every cal figure and then exits with a
 | layout/ | Magic Tcl scripts of the drawn core: dpa_driver, dpa_output, dpa_detector, dpa_comparator |
 | spice/ | dpa_top.spice (cells, logic, bridges, estimated wire loads), dpa_inductor.spice, wrappers of two leaf netlists for the cell benches |
 | rtl/ | dpa_sar.sv and its d_cosim wrapper |
-| benches/ | ngspice decks (cal, trim, chain, detector, stability, startup, and one for each drawn cell), measure.py, trim_codes.py |
+| model/ | dpa_model.sv, the real-number model of the loop, and the runner that the cal and model_mc benches call |
+| tb/ | the logic testbench, the reset test and the script that runs them in Icarus and Verilator |
+| flow/ | the OpenROAD flow of dpa_sar: configuration, constraints and its script |
+| benches/ | ngspice decks (cal, the model's stepped chain, trim, chain, detector, stability, startup, and one for each drawn cell), measure.py, the cal and model_mc command benches with blocks.py, trim_codes.py |
 | signoff/ | dpa.toml with the locked dpa.limits.toml, one configuration for each drawn cell, loop.toml and crossed.toml for the recorded runs, pending |
 | tests/ | tests of measure.py, planted faults |
 | doc/ | design_review.rst, design_notes.md, layout.md, loop_runs.md, crossed_corners.md, plots |

@@ -187,4 +187,6 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 - Seen in the logic bench (`tb/run.sh`) in Verilator with random initial values, and en falling 1 ns after the start: at seeds 6, 13 and 14 the code stayed at a random value with done high, or the search went on from a random step, and the run ended off its expected code (12 failed checks).
 - Cause: the search registers were cleared by run, the synchroniser's output. Where the registers came up with run already low, run never fell, so simulation never applied the clear. A netlist would hold them cleared by the level on the clear pins, but the RTL as simulated and cosimulated did not.
-- Fix: the search registers take their clear from en itself. run still gates cmp_en, so no strobe comes before the synchronised release. The bench now ends with no failed check in Icarus and Verilator, and the planted fault that makes the synchroniser's clear synchronous fails 98 checks in each.
+- Fix: the search registers take their clear from en itself, and they take a decision only while run is high. run still gates cmp_en.
+- Without the second part, a decision under way when a short en drop ended raised valid after en had returned, and the search took it as its sign decision and ended one strobe early. The routed flops would also see the clear's release close to a valid edge. With the model's comparator at 30 ns per decision, as at slow_cold, the bench failed 2 checks (en low for 20 ns, 4 ns after a strobe). While run is low the registers now hold their cleared state, so such an edge moves nothing.
+- The bench now ends with no failed check in Icarus (10 ns and 30 ns decisions) and Verilator. The planted fault that makes the synchroniser's clear synchronous fails 291 checks.
