@@ -13,7 +13,11 @@ SOURCES = {
     "cal": MIXED, "trim": MIXED, "chain": MIXED, "detector": "extracted",
     "stability": MIXED, "startup": MIXED, "model_mc": "model, fed by schematic and extracted block runs",
     "logic": "RTL in Icarus and Verilator", "flow": "routed netlist, OpenSTA",
+    "driver_dead_time": "extracted", "output_efficiency": "extracted", "detector_settling": "extracted",
+    "comparator_lead": "extracted",
 }
+# The logic rows are judged once, whatever corner signoff files them under.
+PLACES = {"logic": "no analog corner", "flow": "slow and fast libraries"}
 UNTRIMMED = {"duty_trimmed": "untrimmed_duty", "function_typ": "untrimmed_duty", "duty_trimmed_1pct": "untrimmed_duty",
              "h2": "untrimmed_h2"}
 
@@ -69,6 +73,7 @@ def table(limits_path, values, prefix=""):
             spread = [value for _, value in values[UNTRIMMED[spec["name"]]]]
             untrimmed = f"{number(min(spread))} to {number(max(spread))} {unit}"
         shown = "" if math.isnan(margin) else f"{number(margin)} {unit}".strip()
+        where = PLACES.get(spec["figure"].split(".")[0], where)
         lines.append(f"| {prefix}{about} | {limit} | {number(worst)} {unit} | {where} | {shown} | {source} | {untrimmed} |")
     return "\n".join(lines)
 

@@ -30,8 +30,11 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - A half-weight DAC unit is switched on in the sign's direction when
        done rises, which leaves the final level within half a step.
      - ``cal`` prints the final error as a share of the measured step
-       (``err_share_of_step``) at every corner: exists. The logic bench that
-       sweeps the flip point across one step in ten sub-steps: not built.
+       (``err_share_of_step``) at every corner: exists. The logic bench
+       (``tb/run.sh``, the ``logic_bench`` row) sweeps the flip point across
+       one step in ten sub-steps at magnitudes 0, 1, 7, 15, 16, 24 and 31 on
+       both sides, and checks the code against its own reference: exists,
+       no failed check.
    * - R2
      - The slope was sized from the buffer's small-signal gain, but the
        buffer runs clipped. The real slope would be about 0.9 %/code and the
@@ -70,7 +73,13 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        synchronous release. The datasheet requires en low while VDD ramps.
      - A recorded cal run with en dropped for 80 ns during the magnitude
        bits (``make loop``, ``doc/loop_runs.md``): exists. The logic bench
-       dropping en for 20, 80 and 130 ns at eight phases: not built.
+       drops en for 20, 80 and 130 ns at eight phases during the magnitude
+       bits, with the model's comparator at 10 ns and at 30 ns a decision,
+       and starts from random states in Icarus and Verilator: exists, no
+       failed check. It found that the search registers, cleared by run,
+       kept a random state in simulation where run was already low. They
+       are now cleared by en and take a decision only while run is high
+       (``doc/design_notes.md``).
    * - R6
      - No row combined mismatch with the trim loop, so a 1.45% detector
        offset plus a 0.59% step passes every row at 2.04%.
@@ -99,8 +108,10 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - medium
      - The model also takes both from block runs and copies the SAR's
        sequence and rounding.
-     - The model bench at sf_hot and fast_hot and a run with one block
-       result missing: not built.
+     - The cal bench runs the model at every corner. Design-time runs at the
+       five corners ended on the transistors' code everywhere, 0.03 to 0.12
+       points apart. ``tests/test_cal.py`` shows that a missing or garbled
+       detector result or stepped-chain record fails the bench: exists.
    * - S1
      - Output power and efficiency bind on the extracted core, but both rows
        are judged on the schematic of a kind models configuration. Layout
@@ -128,7 +139,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        ``signoff sim`` gave 0.37 ns (fast_hot) to 0.58 ns (fs_hot). valid is
        now delayed further (T7), and the ``lead`` row of
        ``signoff/dpa_comparator.toml`` holds at least 1 ns at three corners:
-       exists. The SDC input delay: not built (flow).
+       exists. The SDC input delay follows T2: exists.
    * - T1
      - One cal run took 30 CPU-minutes at typ (147,856 time points in 1.2 us
        at reltol 1e-4). A model bench that ran cal again at every corner,
@@ -140,9 +151,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        the model's block runs.
      - The CPU time of each bench and of the whole ``.ci/run`` in the
        README, and the tolerance comparisons in ``design_notes.md``: exists.
-       cal and trim are still above 10 CPU-minutes a corner on the extracted
-       core (README). The cal bench that also runs the model: not built
-       (model).
+       The cal bench runs the stepped chain and the detector search beside
+       the calibration transient and then the model, and prints
+       ``model_gap_pct``: exists. Its CPU time a corner is in the README.
    * - T2
      - With cmp's input delay set to the measured lead against valid, STA
        launches at one valid edge and checks setup at the next, 125 ns
@@ -151,8 +162,11 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The maximum input delay of cmp is the valid period less the
        dpa_comparator row's limit (1 ns), the minimum is the period less the
        largest lead measured, and cmp is kept out of hold repair.
-     - The flow's setup and hold rows: not built (flow). The rule is written
-       into the ``flow`` row of ``signoff/pending``.
+     - ``flow/dpa_sar.sdc`` sets cmp's input delay to 124.0 ns (max) and
+       121.85 ns (min) against valid, and ``flow/keep_cmp.tcl`` marks cmp's
+       nets so that no hold buffer lands on them. The flow's setup and hold
+       rows: exists, met (0.38 and 0.12 ns in a design-time run, the worst
+       setup path being cmp into ``mag[1]`` at the slow corner).
    * - T3
      - The planned model fault moved the model and the transistors together,
        so model_agreement stayed near zero and the fault was not caught.
@@ -160,8 +174,10 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The fault moves a parameter that the model takes (for example one
        divider segment drawn 10% long, about 1.2% of detector offset) and
        names a short binding transistor row.
-     - The fault itself in CI: not built (model). The rule is written into
-       the ``fault_model`` row of ``signoff/pending``.
+     - ``tests/faults/long_divider_segment.patch`` draws the divider's lowest
+       segment 84.7 um long in the schematic and the layout alike (LVS still
+       matches) and names the ``detector_offset`` row. At typ the nominal
+       offset moved from -0.01% to +1.15% in a design-time run: exists.
    * - T4
      - model_mc runs at slow_cold with no signoff samples, so its header
        holds nominal devices and twenty fixed-seed runs are identical. The
@@ -170,8 +186,12 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The bench switches in the kit's mismatch sections with its own fixed
        seeds, runs at least 10 detector and 10 chain samples, and fails if
        their spreads are zero.
-     - The bench's own check on the spreads: not built (model). The rule is
-       written into the ``model`` row of ``signoff/pending``.
+     - ``benches/model_mc.py`` swaps the header's MOS, resistor and capacitor
+       sections for their mismatch sections, sets its own seeds (101 to 110
+       for the detector, 201 to 210 for the chain) and fails if a spread is
+       zero, and ``tests/test_cal.py`` shows both: exists. A design-time run
+       at slow_cold gave an offset sigma of 0.48% and an untrimmed sigma of
+       0.30%, and 100% of 1000 draws within 50 +- 2%.
    * - T5
      - Output power barely moves with extra capacitance at sw (under 0.1 dB
        for 1 pF), while 1 pF costs about 0.44 mW. A layout ten times over
@@ -203,5 +223,5 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        1 ns at every corner.
      - The ``lead`` row of ``signoff/dpa_comparator.toml`` at typ,
        slow_cold and fast_hot on the extracted layout: exists, met (2.37 to
-       3.15 ns). The flow's setup row: not built (flow).
+       3.15 ns). The flow's setup row, whose worst path is cmp: exists, met.
 
