@@ -100,7 +100,7 @@ test: netlists layouts logic benches python
 	    name=$$(basename $$config .toml); \
 	    ( signoff run $$config -j 1 > build/cells/$$name.log 2>&1; echo $$? > build/cells/$$name.status ) & \
 	done; \
-	echo "== signoff run signoff/dpa.toml"; signoff run signoff/dpa.toml -j 6 || status=1; \
+	echo "== signoff run signoff/dpa.toml"; signoff run signoff/dpa.toml -j 8 || status=1; \
 	wait; \
 	for config in $(CELL_CONFIGS); do \
 	    name=$$(basename $$config .toml); \

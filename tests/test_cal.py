@@ -13,7 +13,7 @@ import blocks  # noqa: E402
 import cal  # noqa: E402
 import measure  # noqa: E402
 import model_mc  # noqa: E402
-from test_measure import CARRIER_HZ, VDD, code_record, write  # noqa: E402
+from test_measure import CARRIER_HZ, VDD, code_record, square, write  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 KNOTS = (4, 8, 16, 24, 31)
@@ -115,9 +115,6 @@ def test_cal_fails_without_its_transient(tmp_path):
 
 # MODEL
 
-needs_model = pytest.mark.skipif(not MODEL.exists(), reason="build/logic/dpa_model_run is built by make logic")
-
-
 def expected_code(parameters):
     """Where a search with a half unit must end: the last magnitude still short of the flip point, plus half."""
     flip = 50.0 + parameters["offset_pct"] + parameters["gap_pct"]
@@ -131,7 +128,6 @@ def expected_code(parameters):
     return (-1 if lower else 1) * (last + 0.5)
 
 
-@needs_model
 @pytest.mark.parametrize("offset", [-3.3, -1.0, 0.1, 2.05, 7.9])
 def test_model_ends_where_the_search_must(tmp_path, offset):
     parameters = inputs(offset_pct=offset)
@@ -141,7 +137,6 @@ def test_model_ends_where_the_search_must(tmp_path, offset):
     assert abs(duty - (50.0 + offset + 0.2)) <= 0.21
 
 
-@needs_model
 def test_model_trims_both_ways(tmp_path):
     # untrimmed duty above and below 50%: the code's sign follows
     [(high_code, *_), (low_code, *_)] = blocks.run_model(tmp_path, [inputs(), inputs(shift=-5.5, offset_pct=-0.2)])
@@ -161,7 +156,6 @@ def test_model_refuses_a_missing_input(tmp_path):
         blocks.run_model(tmp_path, [parameters])
 
 
-@needs_model
 def test_model_runner_refuses_a_short_line(tmp_path):
     path = tmp_path / "short.txt"
     path.write_text("53 54 55 56 57\n")
@@ -202,3 +196,33 @@ def test_spread_refuses_identical_samples():
         model_mc.spread([0.25] * 10, "detector offset")
     mean, sigma = model_mc.spread([0.1, 0.3, 0.2, 0.4], "detector offset")
     assert mean == pytest.approx(0.25) and sigma == pytest.approx(np.std([0.1, 0.3, 0.2, 0.4], ddof=1))
+
+
+def mc_folder(tmp_path, offsets, duties):
+    (tmp_path / "nominal").mkdir(parents=True)
+    steps_record(tmp_path / "nominal" / "steps.txt")
+    time = np.arange(0, 60e-9, 5e-12)
+    for seed, offset in zip(model_mc.DETECTOR_SEEDS, offsets):
+        (tmp_path / f"detector_{seed}").mkdir()
+        (tmp_path / f"detector_{seed}" / "run.log").write_text(f"offset_pct = {offset:.4e}\n")
+    for seed, duty in zip(model_mc.CHAIN_SEEDS, duties):
+        (tmp_path / f"chain_{seed}").mkdir()
+        write(tmp_path / f"chain_{seed}" / "chain.txt", {"time": time, "v(sw)": square(time, duty)})
+    return tmp_path
+
+
+def test_model_mc_yield_known_answers(tmp_path):
+    duties = [52.6, 53.4, 53.0, 52.8, 53.2, 53.1, 52.9, 53.05, 52.95, 53.0]
+    near = model_mc.figures(mc_folder(tmp_path / "near", [0.05 * k - 0.2 for k in range(10)], duties), VDD)
+    assert near["yield_pct"] == 100.0
+    assert near["offset_mean_pct"] == pytest.approx(0.025, abs=1e-6)
+    assert near["untrimmed_mean_pct"] == pytest.approx(np.mean(duties), abs=0.02)
+    # offsets near +3%: the loop trims to the offset, so almost every draw lands outside 50 +- 2%
+    far = model_mc.figures(mc_folder(tmp_path / "far", [3.0 + 0.05 * k for k in range(10)], duties), VDD)
+    assert far["yield_pct"] < 5.0
+    assert far["worst_err_pct"] > 2.5
+
+
+def test_model_mc_refuses_identical_chains(tmp_path):
+    with pytest.raises(blocks.BenchError):
+        model_mc.figures(mc_folder(tmp_path, [0.05 * k for k in range(10)], [53.0] * 10), VDD)
