@@ -20,6 +20,8 @@ SOURCES = {
 PLACES = {"logic": "no analog corner", "flow": "slow and fast libraries"}
 UNTRIMMED = {"duty_trimmed": "untrimmed_duty", "function_typ": "untrimmed_duty", "duty_trimmed_1pct": "untrimmed_duty",
              "h2": "untrimmed_h2"}
+# Untrimmed figures that no row holds, read from the cal bench's own logs.
+PRINTED = {"pout": "pout_code0_dbm"}
 
 
 class TableError(Exception):
@@ -41,11 +43,24 @@ def read_values(path):
     return values
 
 
+def printed(run, name):
+    """One figure from the cal log of every corner of a run."""
+    found = []
+    for log in sorted(Path(run, "spec", "cal").glob("*/command.log")):
+        for line in log.read_text().split("\n"):
+            words = line.split(" = ")
+            if len(words) == 2 and words[0] == name:
+                found.append(float(words[1]))
+    if not found:
+        raise TableError(f"no cal log under {run} prints {name}")
+    return found
+
+
 def number(value):
     return f"{value:.4g}"
 
 
-def table(limits_path, values, prefix=""):
+def table(limits_path, values, run, prefix=""):
     limits = tomllib.loads(Path(limits_path).read_text())
     lines = ["| Row | Limit | Worst | Where | Margin | Source | Untrimmed, least to greatest |",
              "|---|---|---|---|---|---|---|"]
@@ -72,6 +87,9 @@ def table(limits_path, values, prefix=""):
         if spec["name"] in UNTRIMMED and values.get(UNTRIMMED[spec["name"]]):
             spread = [value for _, value in values[UNTRIMMED[spec["name"]]]]
             untrimmed = f"{number(min(spread))} to {number(max(spread))} {unit}"
+        elif spec["name"] in PRINTED:
+            spread = printed(run, PRINTED[spec["name"]])
+            untrimmed = f"{number(min(spread))} to {number(max(spread))} {unit}"
         shown = "" if math.isnan(margin) else f"{number(margin)} {unit}".strip()
         where = PLACES.get(spec["figure"].split(".")[0], where)
         lines.append(f"| {prefix}{about} | {limit} | {number(worst)} {unit} | {where} | {shown} | {source} | {untrimmed} |")
@@ -84,8 +102,8 @@ def main(arguments):
     parser.add_argument("--limits", required=True, help="the limits file of that configuration")
     options = parser.parse_args(arguments)
     try:
-        print(table(options.limits, read_values(Path(options.run) / "spec" / "values.csv")))
-    except (TableError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(table(options.limits, read_values(Path(options.run) / "spec" / "values.csv"), options.run))
+    except (TableError, KeyError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_rows.py: {error}", file=sys.stderr)
         return 1
     return 0
