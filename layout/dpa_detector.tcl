@@ -144,56 +144,72 @@ foreach i {0 10 15} {
 vwire metal1 23.5 78.4 84 0.3
 
 # CAPACITOR ARRAY
-# Two rows of eight 6.3 um units at 8.5 um pitch, centred on x = 42 between
-# the det_n and det_p stripes. The P (mid_p) and N (mid_n) units are each
-# closed under point reflection about the array centre, and det_p and det_n
-# take the two middle units of the upper row.
+# Two rows of eight sites at 8.5 um pitch, centred on x = 42 between the
+# det_n and det_p stripes. The P and N units sit in crossed quads, each set
+# closed under point reflection about the array centre, and det_n and det_p
+# take the two middle sites of the upper row. The lower middle sites stay
+# empty. The first-pole units are 5.75 um, the det units 6.3 um.
 set rows {
-    {N P N dn dp P N P}
-    {P N P P N N P N}
+    {P P P dn dp N N N}
+    {N N N -  -  P P P}
 }
-set ycap {-11 -19.5}
+set ycap {-15.5 -28.5}
+proc cx {c} { return [expr {42 + 8.5 * ($c - 3.5)}] }
+
+# TopMetal2 tracks run in channels between the rows, 2.5 um clear of every
+# TopMetal1 plate, and each unit reaches its track over its own plate only.
+# mid_p takes the channels above and below the array, mid_n the middle one,
+# so the two never run side by side.
+set ytop_p -9
+set ymid_n -22
+set ybot_p -35
 set units {P 0 N 0}
 for {set r 0} {$r < 2} {incr r} {
     set cy [lindex $ycap $r]
     for {set c 0} {$c < 8} {incr c} {
-        set cx [expr {42 + 8.5 * ($c - 3.5)}]
         set kind [lindex $rows $r $c]
         switch $kind {
             P  { set name CP1[format %c [expr {97 + [dict get $units P]}]]; dict incr units P }
             N  { set name CN1[format %c [expr {97 + [dict get $units N]}]]; dict incr units N }
             dp { set name CP2 }
             dn { set name CN2 }
+            default { continue }
         }
-        device $name cap_cmim $cx $cy 3.75 3.75 w 6.3 l 6.3
-        # upper track of a row at +2, lower at -2
-        if {$kind eq "P"} {
-            stack $cx [expr {$r == 0 ? $cy + 2 : $cy - 2}] 6 7
-        } elseif {$kind eq "N"} {
-            stack $cx [expr {$r == 0 ? $cy - 2 : $cy + 2}] 6 7
-        } else {
-            vwire metal6 $cx [expr {$cy + 2.0}] $ydet 2.0
-            stack $cx $ydet 4 6
+        set side [expr {$kind in {dp dn} ? 6.3 : 5.75}]
+        set half [expr {$side / 2.0 + 0.6}]
+        device $name cap_cmim [cx $c] $cy $half $half w $side l $side
+        switch $kind {
+            P {
+                stack [cx $c] $cy 6 7
+                vwire metal7 [cx $c] $cy [expr {$r == 0 ? $ytop_p : $ybot_p}] 2.0
+            }
+            N {
+                stack [cx $c] $cy 6 7
+                vwire metal7 [cx $c] $cy $ymid_n 2.0
+            }
+            default {
+                vwire metal6 [cx $c] [expr {$cy + 2.0}] $ydet 2.0
+                stack [cx $c] $ydet 4 6
+            }
         }
     }
 }
 
 # bottom plates on one vss plane
-rect metal5 8.5 -23.25 75.5 -7.25
-rect metal5 75.5 -23.25 88 -21.25
+rect metal5 8.5 -32.25 75.5 -7.25
+rect metal5 75.5 -32.25 88 -30.25
 
-# mid_p: outer tracks joined on the left, down to metal3 at the strap top
-hwire metal7 -9 4 75 2.0
-hwire metal7 -21.5 4 75 2.0
-vwire metal7 5 -21.5 $b3 2.0
+# mid_p: upper left and lower tracks joined on the left, down to metal3
+hwire metal7 $ytop_p 5 [cx 2] 2.0
+hwire metal7 $ybot_p 5 [cx 7] 2.0
+vwire metal7 5 $ybot_p $b3 2.0
 stack 5 $b3 3 7
 hwire metal3 $b3 5 [rx 1]
 vwire metal3 [rx 1] $b3 $b1
 
-# mid_n: inner tracks joined on the right, up to the mid_n track
-hwire metal7 -13 9 80 2.0
-hwire metal7 -17.5 9 80 2.0
-vwire metal7 79 -17.5 $b2 2.0
+# mid_n: middle track out on the right, up to the mid_n track
+hwire metal7 $ymid_n [cx 0] 79 2.0
+vwire metal7 79 $ymid_n $b2 2.0
 stack 79 $b2 3 7
 
 # det_p and det_n leave as a pair below the filter row, away from sw
@@ -220,7 +236,7 @@ hwire metal1 92.5 11 80.5 0.6
 hwire metal1 84 10 87.3 0.6
 stack 87 84 1 5
 stack 87 -0.5 1 5
-vwire metal5 87 -23.25 84 2.0
+vwire metal5 87 -32.25 84 2.0
 stack 80 92.5 1 3
 vwire metal3 80 92.5 11
 

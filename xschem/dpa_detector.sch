@@ -131,34 +131,30 @@ C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=RP2d w=1u l=77u model=rppd body=vss s
 C {lab_pin.sym} 1200 -230 2 0 {name=l63 sig_type=std_logic lab=p_r3}
 C {lab_pin.sym} 1200 -170 2 0 {name=l64 sig_type=std_logic lab=det_p}
 T {four units, 80 kohm} 1270 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -600 0 0 {name=CP1a model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1450 -600 0 0 {name=CP1a model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -630 2 0 {name=l65 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1450 -570 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 1520 -580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -500 0 0 {name=CP1b model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 1520 -580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 -500 0 0 {name=CP1b model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -530 2 0 {name=l67 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1450 -470 2 0 {name=l68 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 1520 -480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -400 0 0 {name=CP1c model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 1520 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 -400 0 0 {name=CP1c model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -430 2 0 {name=l69 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1450 -370 2 0 {name=l70 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 1520 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -300 0 0 {name=CP1d model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 1520 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 -300 0 0 {name=CP1d model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -330 2 0 {name=l71 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1450 -270 2 0 {name=l72 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 1520 -280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -200 0 0 {name=CP1e model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 1520 -280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 -200 0 0 {name=CP1e model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -230 2 0 {name=l73 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1450 -170 2 0 {name=l74 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 1520 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -100 0 0 {name=CP1f model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 1520 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 -100 0 0 {name=CP1f model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -130 2 0 {name=l75 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1450 -70 2 0 {name=l76 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 1520 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 0 0 0 {name=CP1g model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1450 -30 2 0 {name=l77 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} 1450 30 2 0 {name=l78 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 1520 20 0 0 0.15 0.15 {}
+T {six units, 300 fF, an even count for the common centroid} 1520 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1450 200 0 0 {name=CP2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 170 2 0 {name=l79 sig_type=std_logic lab=det_p}
 C {lab_pin.sym} 1450 230 2 0 {name=l80 sig_type=std_logic lab=vss}
@@ -180,34 +176,30 @@ C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=RN2d w=1u l=77u model=rppd body=vss s
 C {lab_pin.sym} 1700 -230 2 0 {name=l87 sig_type=std_logic lab=n_r3}
 C {lab_pin.sym} 1700 -170 2 0 {name=l88 sig_type=std_logic lab=det_n}
 T {four units, 80 kohm} 1770 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -600 0 0 {name=CN1a model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1950 -600 0 0 {name=CN1a model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 -630 2 0 {name=l89 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1950 -570 2 0 {name=l90 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 2020 -580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -500 0 0 {name=CN1b model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 2020 -580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -500 0 0 {name=CN1b model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 -530 2 0 {name=l91 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1950 -470 2 0 {name=l92 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 2020 -480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -400 0 0 {name=CN1c model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 2020 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -400 0 0 {name=CN1c model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 -430 2 0 {name=l93 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1950 -370 2 0 {name=l94 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 2020 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -300 0 0 {name=CN1d model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 2020 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -300 0 0 {name=CN1d model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 -330 2 0 {name=l95 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1950 -270 2 0 {name=l96 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 2020 -280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -200 0 0 {name=CN1e model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 2020 -280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -200 0 0 {name=CN1e model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 -230 2 0 {name=l97 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1950 -170 2 0 {name=l98 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 2020 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -100 0 0 {name=CN1f model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {six units, 300 fF, an even count for the common centroid} 2020 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -100 0 0 {name=CN1f model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 -130 2 0 {name=l99 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1950 -70 2 0 {name=l100 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 2020 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 0 0 0 {name=CN1g model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 -30 2 0 {name=l101 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 1950 30 2 0 {name=l102 sig_type=std_logic lab=vss}
-T {seven units, 420 fF} 2020 20 0 0 0.15 0.15 {}
+T {six units, 300 fF, an even count for the common centroid} 2020 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1950 200 0 0 {name=CN2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 170 2 0 {name=l103 sig_type=std_logic lab=det_n}
 C {lab_pin.sym} 1950 230 2 0 {name=l104 sig_type=std_logic lab=vss}

@@ -195,3 +195,10 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 - The CI run on commit 675d45c read cal at 16.5 to 19.3 and trim at 14.7 to 15.6 CPU-minutes a corner, with 8 to 10 other simulations on the 8 cores. Alone on a quiet machine, on commit 5c38e27, cal at typ with its block runs took 12.1 CPU-minutes (10.6 for the transient alone) and trim at typ 8.5 (`signoff sim ... --corner typ`, timed by `/usr/bin/time`).
 - A 60 ps step limit in cal saved 5% and moved the trimmed duty by 0.024%. A 40 ps limit in trim saved 27% but moved the largest step from 0.507% to 0.561% and the code-0 duty by 0.12%, so both decks keep their limits.
+
+## The detector's settling, second attempt
+
+- The first drawing missed the settling row at slow_cold (0.068% against 0.05%, extracted).
+- Fix: each filter's first pole has six capacitor units of 5.75 um instead of seven of 6.3 um, which shortens the slow pole, and the array was redrawn with mid_p on tracks above and below it and mid_n in the channel between its rows. The coupling between the two nodes fell from 17.6 fF to 2.8 fF.
+- A first try with six 6.3 um units gave 0.0446% at slow_cold extracted, too little margin. The units were then cut to 5.75 um, which gave 0.0315%, 0.0173% and 0.0034% at slow_cold, typ and fast_hot extracted (`signoff run signoff/dpa_detector.toml` while redrawing). The nominal detector offset stayed at -0.01% at typ and -0.07% at slow_cold.
+- Cost: the 403 MHz ripple at det_p at fast_hot rose from 0.22% to 0.36% of VDD. The settling figure also moves by about 0.01% with small changes of the netlist or the solver tolerance, so its real margin is smaller than it reads.

@@ -8,7 +8,7 @@ Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) with DR
 |---|---|---|
 | dpa_driver | stages in line, the last stage's halves crossed so that gp and gn run side by side on Metal3 with equal length | least dead time between gp and gn, at least 10 ps |
 | dpa_output | PMOS and NMOS finger arrays either side of an 8 um sw spine, Csh beside the devices, CB as three units toward rf_out | drain efficiency of the stage alone, at least 47.58% |
-| dpa_detector | 16 rppd stripes with the P and N filter resistors alternating between dummies and the divider beside them in 1-3-4-2 order, the 16 capacitor units in one 2 x 8 common-centroid array, det_p and det_n leaving as a pair away from sw | settling error 90 ns after a 16-code step, at most 0.05% of duty |
+| dpa_detector | 16 rppd stripes with the P and N filter resistors alternating between dummies and the divider beside them in 1-3-4-2 order, the 14 capacitor units in one 2 x 8 array, each set closed under point reflection, with mid_p and mid_n on separate channels, det_p and det_n leaving as a pair away from sw | settling error 90 ns after a 16-code step, at most 0.05% of duty |
 | dpa_comparator | input pair as a 2 x 2 cross-quad with dummies at both ends, the StrongARM mirrored about its centre line | lead of cmp over valid at 1 mV overdrive, at least 1 ns |
 
 ## Parasitics against the budgets
@@ -22,10 +22,10 @@ Figures from `signoff extract` runs on the layouts as committed (extracted layou
 | gp, gn (dpa_driver) | 7.0 fF, 4.6 fF (2.3% and 3.8% of their 311 fF and 120 fF loads) | each at most 30 fF, within 10 fF of an equal share |
 | dp, dn (dpa_comparator) | 9.82 fF, 9.99 fF | within 0.5 fF of each other |
 | xp, xn (dpa_comparator) | 3.988 fF, 3.996 fF | within 0.5 fF of each other |
-| mid_p, mid_n (dpa_detector) | 487.5 fF, 487.0 fF with their seven capacitor units (0.1% apart) | within 1% of each other |
-| det_p, det_n (dpa_detector) | 68.8 fF, 68.8 fF with their capacitor unit (0.01% apart) | within 1% of each other |
+| mid_p, mid_n (dpa_detector) | 24.5 fF, 25.9 fF of wiring, about 0.45% apart with their six capacitor units | within 1% of each other |
+| det_p, det_n (dpa_detector) | 5.09 fF, 5.12 fF of wiring | within 1% of each other |
 
-The detector's node figures leave out the rppd model's own terminal capacitance, which the schematic and the layout share. The layout adds 17.6 fF of coupling between the mid_p and mid_n tracks on TopMetal2.
+The detector's node figures leave out the rppd model's own terminal capacitance, which the schematic and the layout share. The mid_p tracks run above and below the capacitor array and mid_n in the channel between its rows, each at least 2.5 um from every top plate, so the coupling between mid_p and mid_n is 2.8 fF (17.6 fF in the first drawing, which ran both on neighbouring TopMetal2 tracks). The detector's figures come from extraction runs made while redrawing it, before the final CI run.
 
 ## Resistance of the output stage's current path
 
@@ -45,7 +45,7 @@ The metal is below 1 ohm on every path. With the vias at their high-end values t
 
 - The top level is not drawn. The driver brings gp and gn out on Metal3 at its right edge, while the output stage takes them on Metal2 about 11 um apart on its left side, so joining the two needs a short fan-out that no extraction holds yet.
 - In the extracted comparator one dummy carries a source area of 43 pF, because Magic gives it the whole vss tap diffusion. All its terminals are on vss, so it changes nothing.
-- The detector's carrier ripple at det_p is 0.22% of VDD peak to peak at fast_hot (0.14% at typ), above the 0.1% of the plan if that is read as peak to peak. The comparator integrates it away.
+- The detector's carrier ripple at det_p is 0.36% of VDD peak to peak at fast_hot (0.24% at typ, 0.16% at slow_cold) since its first pole was made faster for settling, against 0.22% before and the plan's 0.1%. The comparator integrates it away, and the detector offset row, which strobes on the real ripple, holds it. A small matched coupling from each first-pole node to its own det node would cancel part of it (1.5 fF cut it by 30% in a schematic run) but is not drawn.
 
 ## Pictures
 
