@@ -96,13 +96,52 @@ def table(limits_path, values, run, prefix=""):
     return "\n".join(lines)
 
 
+# Columns of the table by corner: heading, source ("cal" log or a "row"), name, digits.
+BY_CORNER = [
+    ("Duty error after trim (%)", "cal", "duty_err_pct", 2), ("Untrimmed (%)", "cal", "untrimmed_err_pct", 2),
+    ("Final code", "cal", "final_code", 1), ("Model code", "cal", "model_code", 1),
+    ("Model gap (points)", "cal", "model_gap_pct", 2), ("Pout (dBm)", "cal", "pout_dbm", 2),
+    ("Efficiency (%)", "cal", "efficiency_pct", 1), ("H2 (dBc)", "cal", "h2_dbc", 1),
+    ("Untrimmed H2 (dBc)", "cal", "untrimmed_h2_dbc", 1), ("Done (us)", "cal", "done_us", 3),
+    ("Supply (mW)", "cal", "supply_mw", 2), ("Span up (%)", "row", "trim_span_up", 1),
+    ("Span down (%)", "row", "trim_span_down", 1), ("Largest step (%)", "row", "trim_step", 3),
+]
+
+
+def corner_table(run, values):
+    logs = {log.parent.name: log for log in sorted(Path(run, "spec", "cal").glob("*/command.log"))}
+    if not logs:
+        raise TableError(f"{run} holds no cal logs")
+    lines = ["| Corner | " + " | ".join(heading for heading, *_ in BY_CORNER) + " |",
+             "|---" * (len(BY_CORNER) + 1) + "|"]
+    for corner, log in logs.items():
+        figures = dict(line.split(" = ") for line in log.read_text().split("\n") if line.count(" = ") == 1)
+        cells = []
+        for _, source, name, digits in BY_CORNER:
+            if source == "cal":
+                value = float(figures[name])
+            else:
+                found = [value for where, value in values.get(name, []) if where == corner]
+                if len(found) != 1:
+                    raise TableError(f"row {name} has {len(found)} values at {corner}")
+                value = found[0]
+            cells.append(f"{value:.{digits}f}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="the run's folder, holding spec/values.csv")
     parser.add_argument("--limits", required=True, help="the limits file of that configuration")
+    parser.add_argument("--corners", action="store_true", help="print the table of cal and trim figures by corner")
     options = parser.parse_args(arguments)
     try:
-        print(table(options.limits, read_values(Path(options.run) / "spec" / "values.csv"), options.run))
+        values = read_values(Path(options.run) / "spec" / "values.csv")
+        if options.corners:
+            print(corner_table(options.run, values))
+        else:
+            print(table(options.limits, values, options.run))
     except (TableError, KeyError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_rows.py: {error}", file=sys.stderr)
         return 1
