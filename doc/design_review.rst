@@ -163,7 +163,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        dpa_comparator row's limit (1 ns), the minimum is the period less the
        largest lead measured, and cmp is kept out of hold repair.
      - ``flow/dpa_sar.sdc`` sets cmp's input delay to 124.0 ns (max) and
-       121.69 ns (min, for a largest lead of 3.31 ns at sf_hot) against valid, and ``flow/keep_cmp.tcl`` marks cmp's
+       121.61 ns (min, for the largest lead of 3.39 ns that the detector bench measured over its 40 mismatch samples in CI) against valid, and ``flow/keep_cmp.tcl`` marks cmp's
        nets so that no hold buffer lands on them. The flow's setup and hold
        rows: exists, met (0.38 and 0.12 ns in a design-time run, the worst
        setup path being cmp into ``mag[1]`` at the slow corner).

@@ -17,13 +17,14 @@ set_timing_derate -late 1.05
 # INPUTS
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 
-# cmp settles between 1.0 ns (the dpa_comparator row's limit) and 3.31 ns
-# (the largest lead measured, by the detector bench at sf_hot with the
-# comparator extracted) before the valid edge that takes it. An input delay counts from the valid edge before, so it is
-# the period less the lead. A delay equal to the lead would leave about 124 ns
+# cmp settles between 1.0 ns (the dpa_comparator row's limit) and 3.39 ns
+# (the largest lead measured, by the detector bench over its 40 mismatch
+# samples with the comparator extracted) before the valid edge that takes
+# it. An input delay counts from the valid edge before, so it is the period
+# less the lead. A delay equal to the lead would leave about 124 ns
 # of slack that means nothing.
 set_input_delay -clock valid -max [expr {$clk_period - 1.0}] [get_ports cmp]
-set_input_delay -clock valid -min [expr {$clk_period - 3.31}] [get_ports cmp]
+set_input_delay -clock valid -min [expr {$clk_period - 3.39}] [get_ports cmp]
 
 # en is asynchronous to both clocks and clears every flop directly, so no
 # path from it is timed.
