@@ -13,8 +13,7 @@ SOURCES = {
     "cal": MIXED, "trim": MIXED, "chain": MIXED, "detector": "extracted",
     "stability": MIXED, "startup": MIXED, "model_mc": "model, fed by schematic and extracted block runs",
     "logic": "RTL in Icarus and Verilator", "flow": "routed netlist, OpenSTA",
-    "driver_dead_time": "extracted", "output_efficiency": "extracted", "detector_settling": "extracted",
-    "comparator_lead": "extracted",
+    "dead_time": "extracted", "output_efficiency": "extracted", "detector_settling": "extracted", "lead": "extracted",
 }
 # The logic rows are judged once, whatever corner signoff files them under.
 PLACES = {"logic": "no analog corner", "flow": "slow and fast libraries"}
@@ -108,10 +107,11 @@ BY_CORNER = [
 ]
 
 
-def corner_table(run, values):
-    logs = {log.parent.name: log for log in sorted(Path(run, "spec", "cal").glob("*/command.log"))}
-    if not logs:
-        raise TableError(f"{run} holds no cal logs")
+def corner_table(limits_path, run, values):
+    corners = [corner["name"] for corner in tomllib.loads(Path(limits_path).read_text()).get("corner", [])]
+    logs = {corner: Path(run, "spec", "cal", corner, "command.log") for corner in corners}
+    if missing := [corner for corner, log in logs.items() if not log.exists()]:
+        raise TableError(f"{run} holds no cal log at {', '.join(missing)}")
     lines = ["| Corner | " + " | ".join(heading for heading, *_ in BY_CORNER) + " |",
              "|---" * (len(BY_CORNER) + 1) + "|"]
     for corner, log in logs.items():
@@ -139,7 +139,7 @@ def main(arguments):
     try:
         values = read_values(Path(options.run) / "spec" / "values.csv")
         if options.corners:
-            print(corner_table(options.run, values))
+            print(corner_table(options.limits, options.run, values))
         else:
             print(table(options.limits, values, options.run))
     except (TableError, KeyError, ValueError, OSError, tomllib.TOMLDecodeError) as error:

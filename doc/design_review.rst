@@ -54,8 +54,8 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The ``settling_error`` row of ``signoff/dpa_detector.toml`` (a
        16-code duty step, error left after 90 ns, and the carrier ripple
        printed beside it) at typ, slow_cold and fast_hot on the extracted
-       layout: exists, unmet at slow_cold (0.068% against 0.05%) and listed
-       in ``signoff/pending``. The trim bench prints the drift of each code
+       layout: exists, met since the detector was redrawn (0.032% at
+       slow_cold in the CI run on commit 76cf5ff, 0.068% before). The trim bench prints the drift of each code
        window (``drift_max_pct``).
    * - R4
      - The average of sw differs from its crossing duty when the NMOS and
@@ -108,9 +108,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - medium
      - The model also takes both from block runs and copies the SAR's
        sequence and rounding.
-     - The cal bench runs the model at every corner. Design-time runs at the
-       five corners ended on the transistors' code everywhere, 0.03 to 0.12
-       points apart. ``tests/test_cal.py`` shows that a missing or garbled
+     - The cal bench runs the model at every corner. In the CI run on commit
+       76cf5ff it ended on the transistors' code at all five corners, 0.03
+       to 0.12 points apart (``model_agreement`` met). ``tests/test_cal.py`` shows that a missing or garbled
        detector result or stepped-chain record fails the bench: exists.
    * - S1
      - Output power and efficiency bind on the extracted core, but both rows
@@ -153,7 +153,10 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        README, and the tolerance comparisons in ``design_notes.md``: exists.
        The cal bench runs the stepped chain and the detector search beside
        the calibration transient and then the model, and prints
-       ``model_gap_pct``: exists. Its CPU time a corner is in the README.
+       ``model_gap_pct``: exists. The whole CI run on commit 76cf5ff took
+       50.6 minutes. cal with its block runs took 12 to 16.5 CPU-minutes a
+       corner and trim 9.3 to 9.8, so cal may still pass its budget at one
+       corner (listed as ``ci_time`` in ``signoff/pending``).
    * - T2
      - With cmp's input delay set to the measured lead against valid, STA
        launches at one valid edge and checks setup at the next, 125 ns
@@ -165,8 +168,10 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - ``flow/dpa_sar.sdc`` sets cmp's input delay to 124.0 ns (max) and
        121.61 ns (min, for the largest lead of 3.39 ns that the detector bench measured over its 40 mismatch samples in CI) against valid, and ``flow/keep_cmp.tcl`` marks cmp's
        nets so that no hold buffer lands on them. The flow's setup and hold
-       rows: exists, met (0.38 and 0.12 ns in a design-time run, the worst
-       setup path being cmp into ``mag[1]`` at the slow corner).
+       rows: exists, met in the CI run on commit 76cf5ff (0.38 and 0.12 ns,
+       the worst setup path being cmp into ``mag[1]`` at the slow corner).
+       The minimum delay was moved from 3.31 to 3.39 ns of lead after that
+       run, and a local flow run gave the same slacks.
    * - T3
      - The planned model fault moved the model and the transistors together,
        so model_agreement stayed near zero and the fault was not caught.
@@ -177,7 +182,8 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - ``tests/faults/long_divider_segment.patch`` draws the divider's lowest
        segment 84.7 um long in the schematic and the layout alike (LVS still
        matches) and names the ``detector_offset`` row. At typ the nominal
-       offset moved from -0.01% to +1.15% in a design-time run: exists.
+       offset moved from -0.01% to +1.15% in a design-time run, and the CI
+       run on commit 76cf5ff caught it: exists.
    * - T4
      - model_mc runs at slow_cold with no signoff samples, so its header
        holds nominal devices and twenty fixed-seed runs are identical. The
@@ -189,9 +195,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - ``benches/model_mc.py`` swaps the header's MOS, resistor and capacitor
        sections for their mismatch sections, sets its own seeds (101 to 110
        for the detector, 201 to 210 for the chain) and fails if a spread is
-       zero, and ``tests/test_cal.py`` shows both: exists. A design-time run
-       at slow_cold gave an offset sigma of 0.48% and an untrimmed sigma of
-       0.30%, and 100% of 1000 draws within 50 +- 2%.
+       zero, and ``tests/test_cal.py`` shows both: exists. The CI run on
+       commit 76cf5ff gave an offset sigma of 0.26% and an untrimmed sigma of
+       0.30% at slow_cold, and 100% of 1000 draws within 50 +- 2%.
    * - T5
      - Output power barely moves with extra capacitance at sw (under 0.1 dB
        for 1 pF), while 1 pF costs about 0.44 mW. A layout ten times over

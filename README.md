@@ -16,65 +16,62 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 675d45c with an empty HOME, on 2026-12-20. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The run ended SIGNOFF OPEN on `signoff/dpa.toml` and `signoff/dpa_detector.toml`, and SIGNOFF PASS on the other three configurations, with 3 of 3 planted faults caught.
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 76cf5ff with an empty HOME, on 2026-12-20. It ended SIGNOFF PASS on all five configurations, with 4 of 4 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.1815 | % | typ | 0.1815 | 0.1815 | met on the schematic | mixed |
-| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.1815 | % | typ | 0.036835 | 0.1815 | met on the schematic | mixed |
-| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.1815 | % | typ | 0.036835 | 0.1815 | met on the schematic (stretch) | mixed |
-| Output power into 50 ohm after trim | at least -3 | -1.2871 | dBm | slow_cold | -1.2871 | 1.2209 | met on the schematic | mixed |
-| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 38.428 | % | fast_hot | 38.428 | 42.202 | met on the schematic | mixed |
-| Second harmonic at the 50 ohm port after trim | at most -27 | -30.245 | dBc | slow_cold | -51.076 | -30.245 | met on the schematic | mixed |
-| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.99436 | us | slow_cold | 0.98608 | 0.99436 | met on the schematic | mixed |
-| Total supply power after trim | at most 7.5 | 2.5716 | mW | typ | 2.5716 | 2.5716 | met on the schematic | mixed |
-| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1737 | % | typ | 1.349 | 5.0736 | measured on the schematic (stretch) | mixed |
-| Untrimmed second harmonic at code 0 | no limit | -26.409 | dBc | typ | -34.058 | -22.399 | measured on the schematic (stretch) | mixed |
-| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.3383 | % | typ sample 1 | 2.8424 | 3.809 | measured on the schematic (stretch) | mixed |
+| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.18108 | % | typ | 0.18108 | 0.18108 | met on the schematic | mixed |
+| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.18108 | % | typ | 0.036721 | 0.18108 | met on the schematic | mixed |
+| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.18108 | % | typ | 0.036721 | 0.18108 | met on the schematic (stretch) | mixed |
+| Output power into 50 ohm after trim | at least -3 | -1.287 | dBm | slow_cold | -1.287 | 1.2209 | met on the schematic | mixed |
+| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 38.429 | % | fast_hot | 38.429 | 42.17 | met on the schematic | mixed |
+| Second harmonic at the 50 ohm port after trim | at most -27 | -30.247 | dBc | slow_cold | -51.002 | -30.247 | met on the schematic | mixed |
+| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.99441 | us | slow_cold | 0.98609 | 0.99441 | met on the schematic | mixed |
+| Total supply power after trim | at most 7.5 | 2.5724 | mW | typ | 2.5724 | 2.5724 | met on the schematic | mixed |
+| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1728 | % | typ | 1.3491 | 5.0725 | measured on the schematic (stretch) | mixed |
+| Untrimmed second harmonic at code 0 | no limit | -26.409 | dBc | typ | -34.054 | -22.4 | measured on the schematic (stretch) | mixed |
+| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.3379 | % | typ sample 1 | 2.8421 | 3.8092 | measured on the schematic (stretch) | mixed |
 | Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.6371 | % | fast_hot | 9.6371 | 14.746 | met on the schematic | mixed |
 | Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.7668 | % | fast_hot | 9.7668 | 13.176 | met on the schematic | mixed |
 | Largest duty change between adjacent trim codes | at most 0.6 | 0.57297 | % | sf_hot | 0.45119 | 0.57297 | met on the schematic | mixed |
-| Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | 0.53 | % | typ temp=85 vdd=1.08 sample 20 | -0.35 | 0.53 | met on the schematic | extracted |
+| Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | -0.61 | % | typ temp=85 vdd=1.08 sample 13 | -0.61 | 0.41 | met on the schematic | extracted |
 | Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.738 | deg | typ | 84.738 | 93.845 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
 | From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.084 | ns | sf_hot | 20.19 | 30.084 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
-| Trimmed duty, model against transistors, in percentage points | at most 0.7 |  | % |  |  |  | not measured |  |
-| Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 |  | % |  |  |  | not measured (stretch) |  |
-| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |  |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |  |
-| Worst setup slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst hold slack of the routed trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| Router violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured |  |
+| Trimmed duty, model against transistors, in percentage points | at most 0.7 | 0.11783 | % | slow_cold | 0.032425 | 0.11783 | met on the schematic | model against mixed |
+| Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 | 100 | % | slow_cold | 100 | 100 | met on the schematic (stretch) | model, fed by extracted and schematic block runs |
+| Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
+| Worst setup slack of the routed trim logic, slow and fast corners | at least 0 | 0.38 | ns | typ | 0.38 | 0.38 | met | routed netlist |
+| Worst hold slack of the routed trim logic, slow and fast corners | at least 0 | 0.119 | ns | typ | 0.119 | 0.119 | met | routed netlist |
+| Router violations of the routed trim logic | at most 0 | 0 |  | typ | 0 | 0 | met | routed netlist |
 
 The drawn cells' own configurations, from the same run, each at typ, slow_cold and fast_hot on the extracted layout, DRC clean in the kit's KLayout deck and matched by LVS:
 
 | Cell | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | dpa_driver | least dead time between gn at 0.3 vdd and gp at 0.7 vdd over both edges of sw, averaged over 20 carrier periods, driving the output stage, the inductor and 50 ohm; negative is overlap | at least 10 | 15.562 | ps | fast_hot | 15.562 | 44.797 | met |
-| dpa_output | Fundamental power into 50 ohm over the output stage's own supply power, the limit being the worst schematic figure less one point (44.69% at fast_hot, with the top level's estimated 30 fF at sw and 60 fF at rf_out) | at least 43.69 | 48.091 | % | fast_hot | 48.091 | 53.501 | met |
-| dpa_detector | duty error left 90 ns after a 16-code duty step, referred to duty | at most 0.05 | 0.067623 | % | slow_cold | 0.0099242 | 0.067623 | missed |
+| dpa_output | Fundamental power into 50 ohm over the output stage's own supply power, the limit being the worst schematic figure less one point (48.58% at fast_hot, with the top level's estimated 30 fF at sw and 60 fF at rf_out) | at least 47.58 | 48.091 | % | fast_hot | 48.091 | 53.501 | met |
+| dpa_detector | duty error left 90 ns after a 16-code duty step, referred to duty | at most 0.05 | 0.031522 | % | slow_cold | 0.0034462 | 0.031522 | met |
 | dpa_comparator | Lead of out over valid after a decision at 1 mV overdrive, both after their kit buffers | at least 1 | 2.3671 | ns | fast_hot | 2.3671 | 3.1492 | met |
 
-The output stage's limit was raised after this run from 43.69% to 47.58% (the worst schematic figure less one point, taken again after the driver's resize). `signoff run signoff/dpa_output.toml` on commit aaf6873 ended SIGNOFF PASS with it (48.09% at fast_hot). See `doc/design_notes.md`.
+Figures of the cal bench (transistors, with the model beside them) and the trim bench at each corner, from the same run, written by `doc/datasheet_rows.py --corners` from its files:
 
-Figures of the calibration transient (cal) and the trim bench (trim) at each corner, from the same run:
+| Corner | Duty error after trim (%) | Untrimmed (%) | Final code | Model code | Model gap (points) | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Span up (%) | Span down (%) | Largest step (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.18 | 3.17 | -7.5 | -7.5 | 0.03 | 0.13 | 40.0 | -38.4 | -26.4 | 0.988 | 2.57 | 11.3 | 11.1 | 0.507 |
+| slow_cold | 0.07 | 4.08 | -8.5 | -8.5 | 0.12 | -1.29 | 42.2 | -30.2 | -23.6 | 0.994 | 1.76 | 14.7 | 13.2 | 0.571 |
+| fast_hot | 0.04 | 1.35 | -3.5 | -3.5 | 0.05 | 1.22 | 38.4 | -51.0 | -34.1 | 0.986 | 3.45 | 9.6 | 9.8 | 0.451 |
+| sf_hot | 0.13 | 2.08 | -4.5 | -4.5 | 0.05 | -1.06 | 39.7 | -38.3 | -29.6 | 0.994 | 1.97 | 13.5 | 12.8 | 0.573 |
+| fs_hot | 0.13 | 5.07 | -10.5 | -10.5 | 0.10 | -1.15 | 39.3 | -33.2 | -22.4 | 0.993 | 1.95 | 14.1 | 13.0 | 0.560 |
 
-| Corner | Duty error after trim (%) | Untrimmed (%) | Final code | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Trim span up / down (%) | Largest step (%) | Drift in a window (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.18 | 3.17 | -7.5 | 0.13 | 40.0 | -38.4 | -26.4 | 0.99 | 2.57 | 11.3 / 11.1 | 0.507 | 0.065 |
-| slow_cold | 0.07 | 4.07 | -8.5 | -1.29 | 42.2 | -30.2 | -23.6 | 0.99 | 1.76 | 14.7 / 13.2 | 0.571 | 0.064 |
-| fast_hot | 0.04 | 1.35 | -3.5 | 1.22 | 38.4 | -51.1 | -34.1 | 0.99 | 3.45 | 9.6 / 9.8 | 0.451 | 0.026 |
-| sf_hot | 0.13 | 2.08 | -4.5 | -1.06 | 39.7 | -38.3 | -29.6 | 0.99 | 1.97 | 13.5 / 12.8 | 0.573 | 0.073 |
-| fs_hot | 0.13 | 5.07 | -10.5 | -1.15 | 39.3 | -33.2 | -22.4 | 0.99 | 1.95 | 14.1 / 13.0 | 0.560 | 0.072 |
+- Every row is met at the five corners, including the model's agreement (0.03 to 0.12 points, on the transistors' own final code at every corner).
+- The model Monte Carlo at slow_cold drew 10 detector and 10 chain samples in the kit's mismatch sections (offset sigma 0.26%, untrimmed duty 53.99% with a sigma of 0.30%), and all 1000 model draws ended within 50 +- 2% (the worst 0.93% away).
+- Over 20 mismatch samples at typ the untrimmed duty error lies between 2.84% and 3.81%, and over 40 samples at 1.08 V, -20 C and 85 C the detector offset lies between -0.61% and +0.41%. Those 40 runs gave a lead of cmp over valid of 2.57 to 3.39 ns.
+- The routed trim logic has 0.38 ns of setup slack (cmp into `mag[1]` at the slow corner) and 0.12 ns of hold slack, with no router violation.
+- With mismatch and the whole loop (`make loop`, `doc/loop_runs.md`, on an earlier commit), 24 samples at slow_cold, sf_hot and fs_hot end within 50 +- 0.77%, and a calibration whose en drops for 80 ns during the magnitude bits ends on the undisturbed code.
+- The crossed corners (`make crossed`, `doc/crossed_corners.md`, on an earlier commit) break no block.
 
-- Every binding row that exists is met at the five corners. The six open rows are the model's agreement and the trim logic's bench and flow, which are not built yet and are listed in `signoff/pending`.
-- The detector's own settling row misses at slow_cold (0.068% against 0.05%) and is listed.
-- Over 20 mismatch samples at typ the untrimmed duty error lies between 2.84% and 3.81%, and over 40 samples at 1.08 V, -20 C and 85 C the detector offset lies between -0.35% and +0.53%.
-- With mismatch and the whole loop (`make loop`, `doc/loop_runs.md`), 24 samples at slow_cold, sf_hot and fs_hot end within 50 +- 0.77%, and a calibration whose en drops for 80 ns during the magnitude bits ends on the undisturbed code.
-- The crossed corners (`make crossed`, `doc/crossed_corners.md`) break no block.
-
-![Calibration at typ](doc/cal_typ.png)
-
-The plot shows the cal run at typ of the first circuit (commit d5192c8, schematic), drawn by `doc/plot_cal.py` from that run's `cal.txt`. It was not drawn again for the drawn core.
+The datasheet (`doc/datasheet.md`) has the plots of this run.
 
 ## Use
 
@@ -85,7 +82,7 @@ make cal
 make test
 ```
 
-`make cal` prints every figure of the cal bench at typ: the block runs that feed the model, the calibration transient, and the model's final code and trimmed duty beside the transistors'. `make test` is what CI runs, after `.ci/run` has installed make and patch. More targets are recorded outside CI: `make loop` (cal with eight mismatch samples at slow_cold, sf_hot and fs_hot, and with en dropped during the magnitude bits, recorded in `doc/loop_runs.md`), `make crossed` (the shortest bench of each block at the crossed corners, recorded in `doc/crossed_corners.md`), `make band` (cal at typ and sf_hot with the carrier at 402 and 405 MHz, drawn in `doc/datasheet.md`), `make datasheet-plots` (the datasheet's plots from a named run) and `make layout-plots` (the pictures in `doc/layout.md`, with the Python that has the klayout module). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make cal` prints every figure of the cal bench at typ: the block runs that feed the model, the calibration transient, and the model's final code and trimmed duty beside the transistors'. `make test` is what CI runs, after `.ci/run` has installed make and patch. More targets are recorded outside CI: `make loop` (cal with eight mismatch samples at slow_cold, sf_hot and fs_hot, and with en dropped during the magnitude bits, recorded in `doc/loop_runs.md`), `make crossed` (the shortest bench of each block at the crossed corners, recorded in `doc/crossed_corners.md`), `make band` (cal at typ and sf_hot with the carrier at 402 and 405 MHz, drawn in `doc/datasheet.md`), `make datasheet-plots` (the datasheet's plots from a named run), `make logic-bench` and `make flow` (the logic testbench and the routed logic, which CI also runs) and `make layout-plots` (the pictures in `doc/layout.md`, with the Python that has the klayout module). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -115,24 +112,24 @@ make test
 | flow/ | the OpenROAD flow of dpa_sar: configuration, constraints and its script |
 | benches/ | ngspice decks (cal, the model's stepped chain, trim, chain, detector, stability, startup, and one for each drawn cell), measure.py, the cal and model_mc command benches with blocks.py, trim_codes.py |
 | signoff/ | dpa.toml with the locked dpa.limits.toml, one configuration for each drawn cell, loop.toml and crossed.toml for the recorded runs, pending |
-| tests/ | tests of measure.py, planted faults |
-| doc/ | design_review.rst, design_notes.md, layout.md, loop_runs.md, crossed_corners.md, plots |
+| tests/ | tests of the measurement, bench and datasheet scripts, their cases, planted faults |
+| doc/ | datasheet.md, design_review.rst, design_notes.md, layout.md, loop_runs.md, crossed_corners.md, the plot and table scripts, plots |
 
 ## CPU time
 
-CPU time of each ngspice run in the CI run above, read every 15 s from the process times (a run shorter than that may be missed, and each figure may be up to 15 s short). The drawn cells' DRC in KLayout is not in the table.
+CPU time of each simulation in the CI run above, read every 15 s from the process times (a run shorter than that may be missed, and each figure may be up to 15 s short). The drawn cells' DRC in KLayout, the flow and the logic benches are not in the table, because their processes are short and were sampled only in part.
 
 | Bench | Runs in CI | CPU minutes a run | Total CPU minutes |
 |---|---|---|---|
-| cal (1.12 us from enable, reltol 1e-3) | 5 | 16.5 to 19.3 | 88 |
-| trim (63 codes, 40 ns windows, 20 ps step limit, reltol 1e-3) | 5 | 14.7 to 15.6 | 76 |
-| chain | 20 mismatch samples | about 0.9 | 16 (18 runs seen) |
-| detector | 40 mismatch samples | 1.2 to 1.8 | 57 |
-| startup | 5 | 0.8 to 1.0 | 4.6 |
-| stability | 5 | under 0.25 | not seen |
-| fault swapped_comparator_inputs (cal at typ) | 1 | 19.1 | 19.1 |
-| fault long_feedback_resistor (startup) | 5 | about 0.8 | 4.1 |
-| dpa_detector: detector_settling | 3 | 3.1 to 3.3 | 9.8 |
-| dpa_driver, dpa_output, dpa_comparator benches | 3 each | under 0.7 | about 4 |
+| cal: calibration transient (1.12 us, reltol 1e-3) | 5, and 1 for a fault | 9.5 to 13.2 | 65.0 |
+| stepped chain for the model (in cal, and once in model_mc) | 6 and 1 | 1.8 to 2.2 | 14.3 |
+| detector search for the model (in cal, and the 10 samples of model_mc) | 6 and 10 | 0.8 to 1.1 | 14.5 |
+| chain samples of model_mc | 10 | 0.2 to 0.6 | 3.8 |
+| trim (63 codes, 40 ns windows, 20 ps step limit, reltol 1e-3) | 5 | 9.3 to 9.8 | 47.4 |
+| chain | 20 mismatch samples | 0.3 to 0.6 | 9.4 |
+| detector (40 mismatch samples), and the same 40 for the fault long_divider_segment | 80 | 0.6 to 1.2 | 69.2 |
+| startup, and the same for the fault long_feedback_resistor | 10 | 0.3 to 0.7 | 5.4 |
+| dpa_detector: detector_settling | 3 | 1.5 to 1.9 | 5 |
+| dpa_driver, dpa_output, dpa_comparator benches | 3 each | under 0.5 | 2 |
 
-The whole `.ci/run` took 92.6 minutes of wall time on 8 cores, and its processes used 296 CPU-minutes. For its first hour it shared the cores with `make loop` and `make crossed` (8 to 10 other simulations), so the wall time is not what CI alone takes. At 296 CPU-minutes on 8 cores it cannot take less than 37 minutes, and the planted fault's cal rerun at typ (19 minutes) runs after the five cal runs, so we expect about 50 to 55 minutes alone, against the 45 minutes aimed at. cal and trim are still above their 10 CPU-minute budget on the extracted core.
+The whole `.ci/run` took 50.6 minutes of wall time on 8 cores, with nothing else running, and the sampled processes used 238 CPU-minutes. A cal run with its two block runs took between 12 and 16.5 CPU-minutes. The samples do not tell which deck ran at which corner, so whether a corner passed the 15 CPU-minutes aimed at is not known. Only one transient (13.2 CPU-minutes) was long enough for that. trim stayed within its 10. The last 20 minutes held only the planted faults, which signoff runs on two cores each, so the detector fault's 40 samples set the end.
