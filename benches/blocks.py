@@ -12,7 +12,7 @@ import measure
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = "build/logic/dpa_sar_cosim"
 MODEL = ROOT / "build/logic/dpa_model_run"
-KNOTS = (4, 8, 16, 24, 31)
+KNOTS = measure.MODEL_KNOTS
 MODEL_INPUTS = ("duty_code0_pct", *(f"duty_up{knot}_pct" for knot in KNOTS), *(f"duty_down{knot}_pct" for knot in KNOTS),
                 "offset_pct", "gap_pct", "pout_code0_dbm")
 INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?(\$ROOT/[^'\"\s]+)['\"]?\s*$")
@@ -33,7 +33,7 @@ def project_text(path):
     return text.replace("$ROOT", str(ROOT))
 
 
-def write_deck(template, folder, header, netlist, extra=()):
+def write_deck(template, folder, header, netlist):
     """The deck at this corner: models and cells first, the corner's parameters again at the end."""
     lines = project_text(ROOT / template).split("\n")
     title, body = lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
@@ -42,7 +42,7 @@ def write_deck(template, folder, header, netlist, extra=()):
     # stands without braces unless some spare ones follow.
     corner = [line for line in Path(header).read_text().split("\n") if line.lower().startswith(".param")]
     spare = ".param " + " ".join(f"deck_spare{number}=0" for number in range(100))
-    text = "\n".join([title, f".include {header}", f".include {netlist}", *body, *corner, *extra, spare, ".end", ""])
+    text = "\n".join([title, f".include {header}", f".include {netlist}", *body, *corner, spare, ".end", ""])
     text = text.replace(f'"{ROOT}/{COSIM}"', '"./dpa_sar_cosim"')
     folder.mkdir(parents=True, exist_ok=True)
     if "./dpa_sar_cosim" in text:

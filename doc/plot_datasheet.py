@@ -126,12 +126,16 @@ def duty_by_code(run, corner):
     return vdd, [duty[code] for code in CODES]
 
 
-def cal_transient(run):
+def typ_cal(run):
+    """Folder, vdd, path, waveforms and time axis of the cal record at typ."""
     folder = point_folder(run, "cal", "typ")
-    vdd = param(folder / "header.spice", "vdd")
     path = folder / "cal.txt"
     waves = record(path)
-    time = waves["time"]
+    return folder, param(folder / "header.spice", "vdd"), path, waves, waves["time"]
+
+
+def cal_transient(run):
+    _, vdd, path, waves, time = typ_cal(run)
     try:
         sw, load = measure.column(waves, "sw"), measure.column(waves, "load")
         en_at = measure.first_rise(time, measure.column(waves, "en"), vdd / 2, "en")
@@ -172,11 +176,7 @@ def cal_transient(run):
 
 
 def spectrum(run):
-    folder = point_folder(run, "cal", "typ")
-    vdd = param(folder / "header.spice", "vdd")
-    path = folder / "cal.txt"
-    waves = record(path)
-    time = waves["time"]
+    folder, vdd, path, waves, time = typ_cal(run)
     try:
         done_at = measure.first_rise(time, measure.column(waves, "done"), vdd / 2, "done")
         start = done_at + measure.SETTLE_AFTER_DONE_S

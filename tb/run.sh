@@ -33,26 +33,29 @@ summary() {
 rm -rf "$OUT/icarus" "$OUT/verilator" "$OUT/lint"
 mkdir -p "$OUT/icarus" "$OUT/verilator" "$OUT/lint" || fail "cannot make $OUT"
 
+# Builds the bench in Icarus with the given flags, runs it into OUT/icarus/NAME.log
+# and shows its first failures.
+icarus_bench() {
+    name=$1
+    shift
+    iverilog -g2012 -Wall "$@" -o "$OUT/icarus/$name.vvp" $SOURCES > "$OUT/icarus/${name}_build.log" 2>&1 \
+        || { cat "$OUT/icarus/${name}_build.log" >&2; fail "Icarus build of $name failed"; }
+    vvp -n "$OUT/icarus/$name.vvp" > "$OUT/icarus/$name.log" 2>&1 \
+        || fail "Icarus $name exited with an error, see $OUT/icarus/$name.log"
+    grep '^FAIL ' "$OUT/icarus/$name.log" | head -n 20 >&2
+}
+
 # ICARUS BENCH
-iverilog -g2012 -Wall -o "$OUT/icarus/dpa_sar_tb.vvp" $SOURCES > "$OUT/icarus/build.log" 2>&1 \
-    || { cat "$OUT/icarus/build.log" >&2; fail "Icarus build of the bench failed"; }
-vvp -n "$OUT/icarus/dpa_sar_tb.vvp" > "$OUT/icarus/bench.log" 2>&1 \
-    || fail "Icarus bench exited with an error, see $OUT/icarus/bench.log"
+icarus_bench bench
 icarus_failures=$(figure failures "$OUT/icarus/bench.log") || exit 1
 icarus_summary=$(summary "$OUT/icarus/bench.log") || exit 1
-grep '^FAIL ' "$OUT/icarus/bench.log" | head -n 20 >&2
 echo "Icarus bench: $icarus_summary"
 
 # A comparator as slow as at slow_cold leaves a decision under way when a
 # short en drop ends, so the bench runs again with 30 ns decisions.
-iverilog -g2012 -Wall -P dpa_sar_tb.DECIDE_NS=30.0 -o "$OUT/icarus/dpa_sar_tb_slow.vvp" $SOURCES \
-    > "$OUT/icarus/build_slow.log" 2>&1 \
-    || { cat "$OUT/icarus/build_slow.log" >&2; fail "Icarus build of the bench with a slow comparator failed"; }
-vvp -n "$OUT/icarus/dpa_sar_tb_slow.vvp" > "$OUT/icarus/bench_slow.log" 2>&1 \
-    || fail "Icarus bench with a slow comparator exited with an error, see $OUT/icarus/bench_slow.log"
+icarus_bench bench_slow -P dpa_sar_tb.DECIDE_NS=30.0
 slow_failures=$(figure failures "$OUT/icarus/bench_slow.log") || exit 1
 slow_summary=$(summary "$OUT/icarus/bench_slow.log") || exit 1
-grep '^FAIL ' "$OUT/icarus/bench_slow.log" | head -n 20 >&2
 echo "Icarus bench, 30 ns decisions: $slow_summary"
 
 # ICARUS RESET TEST
