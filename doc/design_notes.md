@@ -202,3 +202,9 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Fix: each filter's first pole has six capacitor units of 5.75 um instead of seven of 6.3 um, which shortens the slow pole, and the array was redrawn with mid_p on tracks above and below it and mid_n in the channel between its rows. The coupling between the two nodes fell from 17.6 fF to 2.8 fF.
 - A first try with six 6.3 um units gave 0.0446% at slow_cold extracted, too little margin. The units were then cut to 5.75 um, which gave 0.0315%, 0.0173% and 0.0034% at slow_cold, typ and fast_hot extracted (`signoff run signoff/dpa_detector.toml` while redrawing). The nominal detector offset stayed at -0.01% at typ and -0.07% at slow_cold.
 - Cost: the 403 MHz ripple at det_p at fast_hot rose from 0.22% to 0.36% of VDD. The settling figure also moves by about 0.01% with small changes of the netlist or the solver tolerance, so its real margin is smaller than it reads.
+
+## One router violation took 13 minutes to clear
+
+- Seen in `bash flow/run.sh` once the search took its decisions only while run is high (commit 5c38e27 plus that change). The detailed router spent 19 iterations and 618 CPU-seconds on one Metal3 spacing violation between the clk pin and VDD at the left edge of the die, against 20 seconds before.
+- Cause: the pin placer had put clk on a row boundary of the left edge, where the power ring's via stacks down to the Metal1 rails sit on Metal3.
+- Fix: pins stay off the left and right edges (`PLACE_PINS_ARGS` in `flow/config.mk`). Detailed routing is back to 20 seconds, and the slacks are 0.38 and 0.12 ns with no violation.
