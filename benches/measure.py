@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from trim_codes import MODEL_KNOTS
+
 LOAD_OHM = 50.0
 CARRIER_TOLERANCE = 1e-3  # record against the deck's carrier parameter
 GLITCH_S = 2e-9           # code bits of one step land within this
@@ -178,9 +180,6 @@ def chain_figures(waves, vdd):
         "duty_cross_pct": cross,
         "duty_avg_pct": average_duty(time, sw, vdd, start, time[-1]),
     }
-
-
-MODEL_KNOTS = (4, 8, 16, 24, 31)
 
 
 def steps_figures(waves, vdd):
