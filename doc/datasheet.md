@@ -35,7 +35,7 @@ With en low every bias is off, sw is held low, the detector draws nothing, the s
 
 The code is a sign and a 5-bit magnitude, from -31 to +31, where a positive code raises the duty. The comparator strobes on each rising edge of its gated clock (cal_clk through a kit clock gate enabled by cmp_en). Its output high means the duty is above the flip point, and its valid output clocks the search register, so the code moves 10 to 30 ns after the strobe and settles for at least 90 ns before the next strobe. The first decision sets the sign and tries magnitude 16. Each later decision keeps or clears the bit tried last and tries the next lower one. After the fifth magnitude decision the half unit is switched on in the sign's direction and done rises, so the final duty lies within half a step of the flip point.
 
-| Event | Latest time after en |
+| Event | Latest time after en, as designed |
 |---|---|
 | en synchronised (two rising edges of cal_clk) | 250 ns |
 | comparator clock enabled, sign strobe | 375 ns |
@@ -135,6 +135,6 @@ At each corner the cal bench measures these parameters in short block runs (a ch
 
 ## Use
 
-- Hold en low while VDD ramps, and raise it with cal_clk and the carrier running. done rises about 1 us later.
+- Hold en low while VDD ramps, and raise it with cal_clk and the carrier running. done rises 0.986 to 0.994 us later (CI run on commit 76cf5ff, every corner, extracted core with the buffer and DAC schematic).
 - The detector and the comparator draw no current after done. To trim again, drop en for at least one cal_clk period.
 - The series inductor is off chip. The trim measures the duty at sw, so the inductor's value moves the output power and efficiency but not the trim.

@@ -190,10 +190,11 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Fix: the search registers take their clear from en itself, and they take a decision only while run is high. run still gates cmp_en.
 - Without the second part, a decision under way when a short en drop ended raised valid after en had returned, and the search took it as its sign decision and ended one strobe early. The routed flops would also see the clear's release close to a valid edge. With the model's comparator at 30 ns per decision, as at slow_cold, the bench failed 2 checks (en low for 20 ns, 4 ns after a strobe). While run is low the registers now hold their cleared state, so such an edge moves nothing.
 - The bench now ends with no failed check in Icarus (10 ns and 30 ns decisions) and Verilator. The planted fault that makes the synchroniser's clear synchronous fails 291 checks.
+- The model's own runner had started with en low and no edge, so after the change its search stayed unknown and the model never raised done (seen in `tests/test_cal.py`). It now starts with en high and drops it, as the bench does.
 
 ## CPU time in CI depends on what shares the cores
 
-- The CI run on commit 675d45c read cal at 16.5 to 19.3 and trim at 14.7 to 15.6 CPU-minutes a corner, with 8 to 10 other simulations on the 8 cores. Alone on a quiet machine, on commit 5c38e27, cal at typ with its block runs took 12.1 CPU-minutes (10.6 for the transient alone) and trim at typ 8.5 (`signoff sim ... --corner typ`, timed by `/usr/bin/time`).
+- The CI run on commit 675d45c read cal at 16.5 to 19.3 and trim at 14.7 to 15.6 CPU-minutes a corner, with 8 to 10 other simulations on the 8 cores. Alone on a quiet machine, in single design-time runs timed by `/usr/bin/time` (`signoff sim ... --corner typ`, schematic buffer and DAC with the other cells extracted), cal at typ with its block runs took 12.1 CPU-minutes on the working tree that became commit d757667 (10.6 for the transient alone, on d21ade0 plus the model's first files), and trim at typ took 8.5 on commit 5c38e27.
 - A 60 ps step limit in cal saved 5% and moved the trimmed duty by 0.024%. A 40 ps limit in trim saved 27% but moved the largest step from 0.507% to 0.561% and the code-0 duty by 0.12%, so both decks keep their limits.
 
 ## The detector's settling, second attempt
