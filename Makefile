@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 BENCH_INCLUDES := build/benches/trim_codes.inc build/benches/step_codes.inc
 
-.PHONY: all netlists layouts layout-plots logic logic-bench flow benches python test cal loop crossed band datasheet-plots clean
+.PHONY: all netlists layouts layout-plots logic logic-bench flow benches python test cal loop trim-mc trim-settling crossed band datasheet-plots clean
 
 all: netlists layouts logic benches
 
@@ -126,11 +126,26 @@ build/doc-python.stamp: doc/requirements.txt
 
 # RECORDED RUNS OUTSIDE CI
 # cal with eight mismatch samples at three corners and with en dropped once,
-# the shortest bench of each block at the crossed corners, and cal with the
-# carrier at the band edges.
+# trim with eight mismatch samples at its two steepest corners, the shortest
+# bench of each block at the crossed corners, and cal with the carrier at the
+# band edges.
 loop: all python
 	signoff sim signoff/loop.toml cal --out build/signoff/loop > build/loop.txt; \
 	status=$$?; cat build/loop.txt; exit $$status
+
+trim-mc: all python
+	signoff sim signoff/trim_mc.toml trim --corner sf_hot,slow_cold -j 8 \
+	    --out build/signoff/trim_mc > build/trim_mc.txt; \
+	status=$$?; cat build/trim_mc.txt; exit $$status
+
+# trim at sf_hot with code windows twice as long, to show how far the 40 ns
+# windows' settling reaches the step figure. The default include is written
+# again afterwards.
+trim-settling: all python
+	$(PYTHON) benches/trim_codes.py trim --window 80 > build/benches/trim_codes.inc
+	signoff sim signoff/dpa.toml trim --corner sf_hot --out build/signoff/trim_settling > build/trim_settling.txt; \
+	status=$$?; $(PYTHON) benches/trim_codes.py trim > build/benches/trim_codes.inc; \
+	cat build/trim_settling.txt; exit $$status
 
 band: all python
 	signoff sim signoff/dpa.toml cal --corner typ,sf_hot --at fc=4.02e8,4.05e8 -j 2 \

@@ -151,6 +151,7 @@ def settled_duty(waves, vdd, segment):
 # BENCHES
 
 def trim_figures(waves, vdd):
+    carrier_frequency(waves, vdd, waves["time"][0])
     duty, drift = {}, {}
     for segment in code_segments(waves, vdd):
         if segment[2] in duty:

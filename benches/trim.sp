@@ -1,51 +1,69 @@
-dpa trim code sweep, buffer to load
-.include ../spice/dpa_inductor.spice
+dpa trim code sweep, buffer to the 50 ohm load
+.include $ROOT/spice/dpa_inductor.spice
+
+.param fc=403meg
 
 * SUPPLIES
-vcore vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+vout vdd_out 0 {vdd}
+vcal vdd_cal 0 {vdd}
 
-* CARRIER AND REFERENCE
-vcarrier carrier 0 sin(0 0.25 403meg)
-rcarrier carrier rf_in 50
-iref vdd iref 10u
-rref vdd iref 10meg
+* CARRIER, 250 MV EMF BEHIND 50 OHM
+vrf rf_src 0 sin(0 0.25 {fc})
+rrf rf_src rf_in 50
 
-* CODE INPUTS
+* CODES THROUGH KIT BUFFERS
 * Code 0, then +1 to +31 and -1 to -31, each held long enough to settle.
 .include $ROOT/build/benches/trim_codes.inc
-ven en_in 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en_in 100
 vhalf half_in 0 0
-xbuf_en en en_in vdd_logic 0 sg13g2_buf_1
-xbuf_sign sign sign_in vdd_logic 0 sg13g2_buf_1
-xbuf_b4 b4 b4_in vdd_logic 0 sg13g2_buf_1
-xbuf_b3 b3 b3_in vdd_logic 0 sg13g2_buf_1
-xbuf_b2 b2 b2_in vdd_logic 0 sg13g2_buf_1
-xbuf_b1 b1 b1_in vdd_logic 0 sg13g2_buf_1
-xbuf_b0 b0 b0_in vdd_logic 0 sg13g2_buf_1
-xbuf_half half half_in vdd_logic 0 sg13g2_buf_1
+xen_buf en en_in vdd_cal 0 sg13g2_buf_1
+xsign_buf sign sign_in vdd_cal 0 sg13g2_buf_1
+xb4_buf b4 b4_in vdd_cal 0 sg13g2_buf_1
+xb3_buf b3 b3_in vdd_cal 0 sg13g2_buf_1
+xb2_buf b2 b2_in vdd_cal 0 sg13g2_buf_1
+xb1_buf b1 b1_in vdd_cal 0 sg13g2_buf_1
+xb0_buf b0 b0_in vdd_cal 0 sg13g2_buf_1
+xhalf_buf half half_in vdd_cal 0 sg13g2_buf_1
+
+* REFERENCE CURRENT
+iref vdd_cal iref 10u
+rref vdd_cal iref 10meg
 
 * CHAIN
-xdac vdd 0 en iref sign b4 b3 b2 b1 b0 half inj dpa_dac
-xdut vdd 0 en rf_in inj out dpa_buffer
-xdriver vdd 0 en out gp gn dpa_driver
-xoutput vdd 0 gp gn sw rf_out dpa_output
-xinductor rf_out load dpa_inductor
+xbuf vdd_buf 0 en rf_in inj buf_out dpa_buffer
+xdac vdd_cal 0 en iref sign b4 b3 b2 b1 b0 half inj dpa_dac
+xdrv vdd_drv 0 en buf_out gp gn dpa_driver
+xout vdd_out 0 gp gn sw rf_out dpa_output
+xdet vdd_cal 0 en sw det_p det_n dpa_detector
+
+* ESTIMATED WIRE LOADS
+cw_buf_out buf_out 0 4f
+cw_inj inj 0 6f
+cw_rf_out rf_out 0 60f
+
+* OFF-CHIP INDUCTOR AND LOAD
+xl rf_out load dpa_inductor
 rload load 0 50
 
 .save v(sw) v(sign) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)
 
 .options reltol=1e-3
 .csparam trim_stop_s={trim_stop}
+.csparam carrier_hz={fc}
 
 .control
 let trim_stop = trim_stop_s
 * Against a 10 ps step limit and reltol 1e-4 this moved the spans, the step
 * and the code-0 duty by at most 0.04% of duty at slow_cold.
 tran 5p $&trim_stop 0 20p
+let carrier = 0*time + carrier_hz
+let sw = v(sw)
 set wr_singlescale
 set wr_vecnames
-wrdata trim.txt v(sw) v(sign) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)
+wrdata trim.txt carrier sw v(sign) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)
 .endc
 
 .end

@@ -99,13 +99,18 @@ def trim_codes():
     return [0, *range(1, 32), *range(-1, -32, -1)]
 
 
+def trim_record(codes, duty_of, stated=CARRIER_HZ, **options):
+    record = code_record(codes, duty_of, **options)
+    return {**record, "carrier": np.full_like(record["time"], stated)}
+
+
 @pytest.mark.parametrize("wide_side", [1, -1])
 def test_trim_picks_the_largest_step_either_side(wide_side, tmp_path):
     def duty(code):
         extra = 0.3 if wide_side * code >= 16 else 0.0
         return 50.0 + 0.4 * code + wide_side * extra
 
-    waves = measure.read_waveforms(write(tmp_path / "trim.txt", code_record(trim_codes(), duty)))
+    waves = measure.read_waveforms(write(tmp_path / "trim.txt", trim_record(trim_codes(), duty)))
     figures = measure.trim_figures(waves, VDD)
     assert figures["step_max_pct"] == pytest.approx(0.7, abs=0.02)
     assert figures["span_up_pct"] == pytest.approx(12.4 + (0.3 if wide_side > 0 else 0), abs=0.02)
@@ -115,19 +120,19 @@ def test_trim_picks_the_largest_step_either_side(wide_side, tmp_path):
 
 @pytest.mark.parametrize("shifts", [{5: 0.08, -20: -0.03}, {5: 0.03, -20: -0.08}])
 def test_trim_reports_the_largest_drift_within_a_window(shifts, tmp_path):
-    record = code_record(trim_codes(), lambda code: 50.0 + 0.4 * code, late_shift=shifts)
+    record = trim_record(trim_codes(), lambda code: 50.0 + 0.4 * code, late_shift=shifts)
     figures = measure.trim_figures(measure.read_waveforms(write(tmp_path / "trim.txt", record)), VDD)
     assert figures["drift_max_pct"] == pytest.approx(0.08, abs=0.005)
 
 
 def test_trim_settled_windows_show_no_drift(tmp_path):
-    record = code_record(trim_codes(), lambda code: 50.0 + 0.4 * code)
+    record = trim_record(trim_codes(), lambda code: 50.0 + 0.4 * code)
     figures = measure.trim_figures(measure.read_waveforms(write(tmp_path / "trim.txt", record)), VDD)
     assert figures["drift_max_pct"] < 0.002
 
 
 def test_trim_with_the_sign_reversed_spans_negative(tmp_path):
-    waves = measure.read_waveforms(write(tmp_path / "trim.txt", code_record(trim_codes(), lambda code: 50.0 - 0.4 * code)))
+    waves = measure.read_waveforms(write(tmp_path / "trim.txt", trim_record(trim_codes(), lambda code: 50.0 - 0.4 * code)))
     figures = measure.trim_figures(waves, VDD)
     assert figures["span_up_pct"] == pytest.approx(-12.4, abs=0.02)
     assert figures["span_down_pct"] == pytest.approx(-12.4, abs=0.02)
@@ -135,9 +140,21 @@ def test_trim_with_the_sign_reversed_spans_negative(tmp_path):
 
 def test_trim_with_a_code_missing_fails(tmp_path):
     codes = [code for code in trim_codes() if code != 7]
-    waves = measure.read_waveforms(write(tmp_path / "trim.txt", code_record(codes, lambda code: 50.0 + 0.4 * code)))
+    waves = measure.read_waveforms(write(tmp_path / "trim.txt", trim_record(codes, lambda code: 50.0 + 0.4 * code)))
     with pytest.raises(measure.MeasureError):
         measure.trim_figures(waves, VDD)
+
+
+def test_trim_with_a_carrier_unlike_the_deck_fails(tmp_path):
+    record = trim_record(trim_codes(), lambda code: 50.0 + 0.4 * code, stated=405e6)
+    with pytest.raises(measure.MeasureError, match="carrier|MHz"):
+        measure.trim_figures(measure.read_waveforms(write(tmp_path / "trim.txt", record)), VDD)
+
+
+def test_trim_without_the_carrier_column_fails(tmp_path):
+    record = code_record(trim_codes(), lambda code: 50.0 + 0.4 * code)
+    with pytest.raises(measure.MeasureError, match="carrier"):
+        measure.trim_figures(measure.read_waveforms(write(tmp_path / "trim.txt", record)), VDD)
 
 
 # CAL
