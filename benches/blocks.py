@@ -6,6 +6,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import measure
 
@@ -18,11 +19,23 @@ MODEL_INPUTS = ("duty_code0_pct", *(f"duty_up{knot}_pct" for knot in KNOTS), *(f
 INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?(\$ROOT/[^'\"\s]+)['\"]?\s*$")
 FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b).*|simulation\(s\) aborted|timestep too small|unable to open input file|"
                     r"undefined parameter")
-MODEL_LINE = re.compile(r"(?m)^model set=(\d+) code=(\S+) duty_pct=(\S+) pout_dbm=(\S+) done_ns=(\S+)$")
+NUMBER = r"(-?\d+(?:\.\d+)?)"
+MODEL_LINE = re.compile(rf"(?m)^model set=(\d+) code={NUMBER} duty_pct={NUMBER} pout_dbm={NUMBER} done_ns={NUMBER} "
+                        rf"law_code={NUMBER} law_duty_pct={NUMBER}$")
+LAW_CODE_LIMIT = 31.5
 
 
 class BenchError(Exception):
     pass
+
+
+class ModelResult(NamedTuple):
+    code: float
+    duty_pct: float
+    pout_dbm: float
+    done_ns: float          # negative when done never rose
+    law_code: float
+    law_duty_pct: float     # the model's duty law at law_code
 
 
 # DECKS
@@ -109,18 +122,43 @@ def check_inputs(parameters):
         raise BenchError(f"the untrimmed duty {parameters['duty_code0_pct']}% is outside any working chain")
 
 
-def run_model(folder, sets):
-    """One model calibration for each parameter set; (code, duty, power, done time in ns) of each."""
-    for parameters in sets:
+def check_law_code(code):
+    if not isinstance(code, float) or not abs(code) <= LAW_CODE_LIMIT or 2 * code != round(2 * code):
+        raise BenchError(f"the law cannot be evaluated at code {code}: it takes whole or half units up to 31.5")
+
+
+def read_model(text, sets, law_codes):
+    """The results of a model log, one line for each set in order, or BenchError."""
+    found = MODEL_LINE.findall(text)
+    lines = len(re.findall(r"(?m)^model ", text))
+    if [int(line[0]) for line in found] != list(range(sets)) or lines != sets:
+        raise BenchError(f"the model printed {len(found)} readable of {lines} result lines for {sets} sets")
+    results = [ModelResult(*map(float, line[1:])) for line in found]
+    for result, code in zip(results, law_codes):
+        if result.law_code != code:
+            raise BenchError(f"the model evaluated its law at code {result.law_code}, not {code}")
+    return results
+
+
+def run_model(folder, sets, law_codes=None):
+    """One model calibration for each parameter set, and its duty law at the set's law code (0 unless given)."""
+    law_codes = [0.0] * len(sets) if law_codes is None else [float(code) for code in law_codes]
+    if len(law_codes) != len(sets):
+        raise BenchError(f"{len(law_codes)} law codes for {len(sets)} parameter sets")
+    for parameters, code in zip(sets, law_codes):
         check_inputs(parameters)
+        check_law_code(code)
     path = folder / "model_params.txt"
-    path.write_text("".join(" ".join(f"{one[name]:.6f}" for name in MODEL_INPUTS) + "\n" for one in sets))
+    path.write_text("".join(" ".join(f"{one[name]:.6f}" for name in MODEL_INPUTS) + f" {code:.1f}\n"
+                            for one, code in zip(sets, law_codes)))
     done = subprocess.run(["vvp", "-n", str(MODEL), f"+params={path}"], capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
-    found = MODEL_LINE.findall(done.stdout)
-    if done.returncode != 0 or [int(line[0]) for line in found] != list(range(len(sets))):
-        raise BenchError(f"the model failed or printed {len(found)} results for {len(sets)} sets; see {folder / 'model.log'}")
-    return [tuple(map(float, line[1:])) for line in found]
+    if done.returncode != 0:
+        raise BenchError(f"the model exited with code {done.returncode}; see {folder / 'model.log'}")
+    try:
+        return read_model(done.stdout, len(sets), law_codes)
+    except BenchError as error:
+        raise BenchError(f"{error}; see {folder / 'model.log'}")
 
 
 # COMMAND BENCH

@@ -18,13 +18,25 @@ def figures(folder, vdd):
     """Every figure, from the files the three decks left in folder."""
     inputs = measure.steps_figures(measure.read_waveforms(folder / "steps" / "steps.txt"), vdd)
     inputs["offset_pct"] = blocks.printed(folder / "detector" / "run.log", "offset_pct")
-    [(code, duty, pout, done_ns)] = blocks.run_model(folder, [inputs])
-    if done_ns < 0:
-        raise blocks.BenchError("the model never raised done")
     cal = measure.cal_figures(measure.read_waveforms(folder / "cal.txt"), vdd)
-    model = {"model_code": code, "model_duty_pct": duty, "model_pout_dbm": pout, "model_done_us": done_ns / 1e3,
-             "model_gap_pct": abs(duty - cal["duty_cross_pct"])}
-    return {**cal, **inputs, **model}
+    [result] = blocks.run_model(folder, [inputs], [cal["final_code"]])
+    return {**cal, **inputs, **model_figures(result, cal)}
+
+
+def model_figures(result, cal):
+    """The model against the transistors: its own end, and its duty law at their final code."""
+    if result.done_ns < 0:
+        raise blocks.BenchError("the model never raised done")
+    return {
+        "model_code": result.code,
+        "model_duty_pct": result.duty_pct,
+        "model_pout_dbm": result.pout_dbm,
+        "model_done_us": result.done_ns / 1e3,
+        "model_gap_pct": abs(result.duty_pct - cal["duty_cross_pct"]),
+        "model_code_err": abs(result.code - cal["final_code"]),
+        "model_law_duty_pct": result.law_duty_pct,
+        "model_law_err_pct": abs(result.law_duty_pct - cal["duty_cross_pct"]),
+    }
 
 
 if __name__ == "__main__":

@@ -66,8 +66,8 @@ def figures(folder, vdd):
                                  generator.normal(gap_mean, gap_sigma, DRAWS)):
         sets.append({**nominal, "offset_pct": float(offset), "duty_code0_pct": float(duty), "gap_pct": float(gap)})
     results = blocks.run_model(folder, sets)
-    errors = np.array([abs(duty - 50.0) for _, duty, _, _ in results])
-    if any(done_ns < 0 for *_, done_ns in results):
+    errors = np.array([abs(result.duty_pct - 50.0) for result in results])
+    if any(result.done_ns < 0 for result in results):
         raise blocks.BenchError("a model draw never raised done")
     return {
         "yield_pct": 100.0 * np.mean(errors <= WINDOW_PCT),

@@ -1,6 +1,49 @@
 // Real-number model of the duty-trim loop, with the trim logic itself in the loop.
 `timescale 1ns / 1ps
 
+// DUTY AGAINST CODE
+// Straight between the measured codes, and on along the last slope to the
+// half unit beyond code 31. The loop and the cal bench's check of the law at
+// the transistors' final code both use this module.
+module dpa_duty_law (
+    input  logic       sign,
+    input  logic [4:0] mag,
+    input  logic       half,
+    input  real        duty_code0,     // crossing duty at code 0, %
+    input  real        duty_up [0:4],  // at codes +4, +8, +16, +24, +31
+    input  real        duty_down [0:4],// at codes -4, -8, -16, -24, -31
+    output real        duty
+);
+
+    function automatic real knot_code(input integer knot);
+        case (knot)
+            0:       knot_code = 0.0;
+            1:       knot_code = 4.0;
+            2:       knot_code = 8.0;
+            3:       knot_code = 16.0;
+            4:       knot_code = 24.0;
+            default: knot_code = 31.0;
+        endcase
+    endfunction
+
+    real magnitude, curve [0:5];
+    integer segment;
+
+    always @* begin
+        magnitude = real'(mag) + (half ? 0.5 : 0.0);
+        curve[0] = duty_code0;
+        for (int knot = 1; knot < 6; knot++)
+            curve[knot] = sign ? duty_down[knot - 1] : duty_up[knot - 1];
+        segment = 0;
+        for (int knot = 1; knot < 5; knot++)
+            if (magnitude > knot_code(knot)) segment = knot;
+        duty = curve[segment] + (magnitude - knot_code(segment))
+               * (curve[segment + 1] - curve[segment]) / (knot_code(segment + 1) - knot_code(segment));
+    end
+
+endmodule
+
+
 // ANALOG PART OF THE LOOP
 // Duty at sw against the trim code, the detector's two filters, the
 // comparator with its clock gate, and the output power. Every figure in
@@ -32,33 +75,18 @@ module dpa_model_analog #(
 
     localparam real PI = 3.14159265358979;
 
-    // DUTY AGAINST CODE
-    // Straight between the measured codes, and on along the last slope to
-    // the half unit beyond code 31.
-    function automatic real knot_code(input integer knot);
-        case (knot)
-            0:       knot_code = 0.0;
-            1:       knot_code = 4.0;
-            2:       knot_code = 8.0;
-            3:       knot_code = 16.0;
-            4:       knot_code = 24.0;
-            default: knot_code = 31.0;
-        endcase
-    endfunction
-
-    real magnitude, curve [0:5];
-    integer segment;
+    // DUTY, FLIP POINT AND POWER
+    dpa_duty_law law (
+        .sign      (sign),
+        .mag       (mag),
+        .half      (half),
+        .duty_code0(duty_code0),
+        .duty_up   (duty_up),
+        .duty_down (duty_down),
+        .duty      (duty)
+    );
 
     always @* begin
-        magnitude = real'(mag) + (half ? 0.5 : 0.0);
-        curve[0] = duty_code0;
-        for (int knot = 1; knot < 6; knot++)
-            curve[knot] = sign ? duty_down[knot - 1] : duty_up[knot - 1];
-        segment = 0;
-        for (int knot = 1; knot < 5; knot++)
-            if (magnitude > knot_code(knot)) segment = knot;
-        duty = curve[segment] + (magnitude - knot_code(segment))
-               * (curve[segment + 1] - curve[segment]) / (knot_code(segment + 1) - knot_code(segment));
         flip = 50.0 + offset + gap;
         pout = pout_code0 + 20.0 * $log10($sin(PI * duty / 100.0) / $sin(PI * duty_code0 / 100.0));
     end

@@ -21,6 +21,23 @@ module dpa_model_run;
 
     dpa_model loop (.*);
 
+    // The same law at a code given with each set, for comparison with the
+    // transistors' duty at their own final code.
+    logic       law_sign, law_half;
+    logic [4:0] law_mag;
+    real        law_code, law_duty;
+    integer     law_units;
+
+    dpa_duty_law law (
+        .sign      (law_sign),
+        .mag       (law_mag),
+        .half      (law_half),
+        .duty_code0(duty_code0),
+        .duty_up   (duty_up),
+        .duty_down (duty_down),
+        .duty      (law_duty)
+    );
+
     initial begin
         #(CLK_DELAY_NS);
         forever #(CLK_PERIOD_NS / 2) cal_clk = ~cal_clk;
@@ -28,7 +45,8 @@ module dpa_model_run;
 
     // PARAMETER SETS
     // One line each: duty at code 0, at +4 +8 +16 +24 +31, at -4 -8 -16 -24
-    // -31, then offset, gap and output power at code 0.
+    // -31, then offset, gap, output power at code 0 and the code at which
+    // the law is printed (whole or half units, -31.5 to 31.5).
     string  path;
     integer file, count, sets;
     real    done_at, code;
@@ -45,15 +63,16 @@ module dpa_model_run;
         end
         sets = 0;
         while (!$feof(file)) begin
-            count = $fscanf(file, "%f %f %f %f %f %f %f %f %f %f %f %f %f %f\n", duty_code0,
+            count = $fscanf(file, "%f %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n", duty_code0,
                             duty_up[0], duty_up[1], duty_up[2], duty_up[3], duty_up[4],
                             duty_down[0], duty_down[1], duty_down[2], duty_down[3], duty_down[4],
-                            offset, gap, pout_code0);
-            if (count == 14) begin
+                            offset, gap, pout_code0, law_code);
+            if (count == 15) begin
+                set_law_code(sets + 1);
                 run_one();
                 sets = sets + 1;
             end else if (count > 0 || !$feof(file)) begin
-                $display("error: line %0d of %s holds %0d of 14 numbers", sets + 1, path, count);
+                $display("error: line %0d of %s holds %0d of 15 numbers", sets + 1, path, count);
                 $fatal(1);
             end
         end
@@ -64,6 +83,18 @@ module dpa_model_run;
         end
         $finish;
     end
+
+    // CODE FOR THE LAW
+    task automatic set_law_code(input integer line);
+        law_units = $rtoi(2.0 * (law_code < 0.0 ? -law_code : law_code) + 0.5);
+        if (law_units > 63 || (law_code < 0.0 ? -law_code : law_code) != 0.5 * law_units) begin
+            $display("error: line %0d of %s asks for the law at code %0.4f", line, path, law_code);
+            $fatal(1);
+        end
+        law_sign = law_code < 0.0;
+        law_mag  = law_units[5:1];
+        law_half = law_units[0];
+    endtask
 
     // ONE CALIBRATION
     task automatic run_one;
@@ -87,8 +118,8 @@ module dpa_model_run;
             if (done_at >= 0.0)
                 #(RUN_NS - done_at);
             code = (sign ? -1.0 : 1.0) * (real'(mag) + (half ? 0.5 : 0.0));
-            $display("model set=%0d code=%0.1f duty_pct=%0.4f pout_dbm=%0.4f done_ns=%0.1f",
-                     sets, code, duty, pout, done_at);
+            $display("model set=%0d code=%0.1f duty_pct=%0.4f pout_dbm=%0.4f done_ns=%0.1f law_code=%0.1f law_duty_pct=%0.4f",
+                     sets, code, duty, pout, done_at, law_code, law_duty);
         end
     endtask
 

@@ -23,19 +23,24 @@ module dpa_sar_tb #(
     logic [4:0] mag;
     real        duty, pout;
 
-    // Slopes differ up and down and from segment to segment, so a swapped
-    // sign or knot moves the code.
-    real duty_code0 = 52.6;
+    real duty_code0;
     real duty_up [0:4];      // at codes +4, +8, +16, +24, +31
     real duty_down [0:4];    // at codes -4, -8, -16, -24, -31
-    real offset = 0.0;
-    real gap = 0.1;
+    real offset;
+    real gap;
     real pout_code0 = -1.0;
 
-    initial begin
-        duty_up   = '{54.28, 55.92, 59.12, 62.24, 64.93};
-        duty_down = '{51.04, 49.52, 46.56, 43.68, 41.16};
-    end
+    // Slopes differ up and down and from segment to segment, so a swapped
+    // sign or knot moves the code.
+    task automatic main_set();
+        duty_code0 = 52.6;
+        duty_up    = '{54.28, 55.92, 59.12, 62.24, 64.93};
+        duty_down  = '{51.04, 49.52, 46.56, 43.68, 41.16};
+        offset     = 0.0;
+        gap        = 0.1;
+    endtask
+
+    initial main_set();
 
     dpa_model #(.DECIDE_NS(DECIDE_NS)) loop (.*);
 
@@ -69,6 +74,7 @@ module dpa_sar_tb #(
     bit  hold_watch = 1'b0;
     bit  low_watch = 1'b0;
     real en_at = 0.0;
+    real done_duty = 0.0;     // model duty when done was checked
 
     // Strobes are counted at the comparator's clock, because a decision
     // under way when en drops can raise valid after en has returned.
@@ -179,6 +185,7 @@ module dpa_sar_tb #(
         if (finished) took = $realtime - en_at;
         #(TINY_NS);
         got = code_now();
+        done_duty = duty;
 
         // Past the half unit of code 31 the flip point is out of reach, so only the code is checked.
         in_range = flip >= duty_law(1'b1, 31.5) && flip <= duty_law(1'b0, 31.5);
@@ -255,6 +262,18 @@ module dpa_sar_tb #(
         finish_run(name, flip, undisturbed, got);
     endtask
 
+    // KNOWN ANSWERS
+    // Runs the parameter set already placed in the loop's inputs, and checks
+    // the code and the model's duty there against the values worked out by hand.
+    task automatic known_run(input string name, input int want, input real want_duty);
+        int got;
+
+        raise_en();
+        finish_run(name, 50.0 + offset + gap, want, got);
+        check(done_duty - want_duty <= DUTY_TOL && want_duty - done_duty <= DUTY_TOL,
+              $sformatf("%s: duty %0.6f%% at the final code, worked out as %0.6f%%", name, done_duty, want_duty));
+    endtask
+
     // START WITH EN LOW
     task automatic start_run(input string name, input real flip);
         int got;
@@ -267,7 +286,7 @@ module dpa_sar_tb #(
 
     // SEQUENCE
     int     seed = 20261;
-    int     sweep_failures, drop_failures, start_failures;
+    int     sweep_failures, drop_failures, known_failures, start_failures;
     int     magnitudes[7] = '{0, 1, 7, 15, 16, 24, 31};
     real    lengths[3] = '{20.0, 80.0, 130.0};
     int     got, undisturbed;
@@ -313,6 +332,60 @@ module dpa_sar_tb #(
         end
         drop_failures = failures - start_failures - sweep_failures;
 
+        // Known answers
+        // Flip point = 50 + offset + gap. The sign strobe compares the duty at
+        // code 0 with it (above: sign 1, trim down), each magnitude strobe
+        // keeps its bit while the duty at the trial code stays on the same
+        // side, and the half unit then goes on in the sign's direction.
+        // Straight lines between the knots at 0, 4, 8, 16, 24 and 31.
+
+        // Down to -6.5: flip 50 + 0.35 + 0.15 = 50.50, code 0 at 53.10 above,
+        // sign 1. -16 46.70 below, cleared. -8 49.82 below, cleared. -4 51.50
+        // above, kept. Slope 0.42 from -4 to -8, so -6 50.66 kept and -7 50.24
+        // cleared. Duty at -6.5 = 51.50 - 2.5 x 0.42 = 50.45.
+        duty_code0 = 53.10;
+        duty_up    = '{54.50, 55.95, 58.70, 61.50, 63.90};
+        duty_down  = '{51.50, 49.82, 46.70, 43.50, 40.84};
+        offset     = 0.35;
+        gap        = 0.15;
+        known_run("known answer -6.5", -13, 50.45);
+
+        // Up to +24.5: flip 50 - 0.45 + 0.25 = 49.80, code 0 at 41.20 below,
+        // sign 0. +16 46.92 and +24 49.60 below, kept. Slope 0.32 from 24 to
+        // 31, so +28 50.88, +26 50.24 and +25 49.92 above, cleared. Duty at
+        // +24.5 = 49.60 + 0.5 x 0.32 = 49.76.
+        duty_code0 = 41.20;
+        duty_up    = '{42.60, 44.04, 46.92, 49.60, 51.84};
+        duty_down  = '{39.90, 38.50, 35.80, 33.10, 30.80};
+        offset     = -0.45;
+        gap        = 0.25;
+        known_run("known answer +24.5", 49, 49.76);
+
+        // Up to +9.5: flip 50 + 0.95 - 0.30 = 50.65, code 0 at 48.00 below,
+        // sign 0. +16 52.70 above, cleared. +8 50.20 below, kept. Slope 0.3125
+        // from 8 to 16, so +12 51.45 and +10 50.825 cleared, +9 50.5125 kept.
+        // Duty at +9.5 = 50.20 + 1.5 x 0.3125 = 50.66875.
+        duty_code0 = 48.00;
+        duty_up    = '{49.10, 50.20, 52.70, 55.00, 57.10};
+        duty_down  = '{46.60, 45.30, 42.50, 39.90, 37.60};
+        offset     = 0.95;
+        gap        = -0.30;
+        known_run("known answer +9.5", 19, 50.66875);
+
+        // Down to -0.5: flip 50 + 0.20 - 0.10 = 50.10, code 0 at 50.30 above,
+        // sign 1. -16, -8 and -4 (48.90) below, cleared. Slope 0.35 from 0 to
+        // -4, so -2 49.60 and -1 49.95 cleared. Duty at -0.5 = 50.30 - 0.175
+        // = 50.125.
+        duty_code0 = 50.30;
+        duty_up    = '{51.80, 53.20, 56.10, 58.90, 61.40};
+        duty_down  = '{48.90, 47.60, 44.90, 42.30, 40.00};
+        offset     = 0.20;
+        gap        = -0.10;
+        known_run("known answer -0.5", -1, 50.125);
+
+        main_set();
+        known_failures = failures - start_failures - sweep_failures - drop_failures;
+
 `ifndef VERILATOR
         // Random states, then en low
         // The registers are written while en is high during a search, and en
@@ -335,10 +408,10 @@ module dpa_sar_tb #(
             start_run($sformatf("random start %0d", run), flip_in_step(down, magnitude, 0.5));
         end
 `endif
-        start_failures = failures - sweep_failures - drop_failures;
+        start_failures = failures - sweep_failures - drop_failures - known_failures;
 
-        $display("%0d checks, %0d failed (sweep %0d, en drops %0d, starts %0d)",
-                 checks, failures, sweep_failures, drop_failures, start_failures);
+        $display("%0d checks, %0d failed (sweep %0d, en drops %0d, known answers %0d, starts %0d)",
+                 checks, failures, sweep_failures, drop_failures, known_failures, start_failures);
         $display("failures = %0d", failures);
         $finish;
     end

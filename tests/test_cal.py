@@ -13,7 +13,7 @@ import blocks  # noqa: E402
 import cal  # noqa: E402
 import measure  # noqa: E402
 import model_mc  # noqa: E402
-from test_measure import CARRIER_HZ, VDD, code_record, square, write  # noqa: E402
+from test_measure import CARRIER_HZ, VDD, bits_for, cal_record, code_record, square, write  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 KNOTS = (4, 8, 16, 24, 31)
@@ -113,6 +113,64 @@ def test_cal_fails_without_its_transient(tmp_path):
         cal.figures(cal_folder(tmp_path, "detector_ok.log"), VDD)
 
 
+def cal_transient(folder, final_code, final_pct):
+    """cal_record from 53% untrimmed, with the code after done replaced."""
+    columns = cal_record(53.0, final_pct)
+    after = columns["time"] > 400e-9
+    for name, value in bits_for(final_code).items():
+        columns[name][after] = value
+    write(folder / "cal.txt", columns)
+    return folder
+
+
+# The model ends at -8.5 on law() with the flip point near 49.99%. Its law is
+# 52.125% at -2.5, 48.625% at -12.5 and 50.025% at -8.5.
+@pytest.mark.parametrize("final_code, final_pct, code_err, law_duty, law_err", [
+    (-2.5, 50.3, 6.0, 52.125, 1.825),     # transistors above the model's code, law above their duty
+    (-12.5, 50.3, 4.0, 48.625, 1.675),    # below it, law below their duty
+    (-8.5, 50.025, 0.0, 50.025, 0.0),
+])
+def test_cal_model_against_the_transistors(tmp_path, final_code, final_pct, code_err, law_duty, law_err):
+    folder = cal_transient(cal_folder(tmp_path, "detector_ok.log"), final_code, final_pct)
+    figures = cal.figures(folder, VDD)
+    assert figures["final_code"] == final_code
+    assert figures["model_code"] == -8.5
+    assert figures["model_code_err"] == code_err
+    assert figures["model_law_duty_pct"] == pytest.approx(law_duty, abs=0.03)
+    assert figures["model_law_err_pct"] == pytest.approx(law_err, abs=0.03)
+    assert figures["model_gap_pct"] == pytest.approx(abs(50.025 - final_pct), abs=0.03)
+
+
+@pytest.mark.parametrize("case", ["model_garbled.log", "model_nan.log", "model_without_law.log", "model_law_elsewhere.log",
+                                  "model_no_result.log", "model_twice.log"])
+def test_cal_fails_on_a_bad_model_result(tmp_path, monkeypatch, case):
+    folder = cal_transient(cal_folder(tmp_path, "detector_ok.log"), -2.5, 50.3)
+
+    def printed(command, **options):
+        return subprocess.CompletedProcess(command, 0, (CASES / case).read_text(), "")
+
+    monkeypatch.setattr(blocks.subprocess, "run", printed)
+    with pytest.raises(blocks.BenchError):
+        cal.figures(folder, VDD)
+
+
+def test_cal_reads_a_good_model_result(tmp_path, monkeypatch):
+    folder = cal_transient(cal_folder(tmp_path, "detector_ok.log"), -2.5, 50.3)
+    monkeypatch.setattr(blocks.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
+        command, 0, (CASES / "model_ok.log").read_text(), ""))
+    figures = cal.figures(folder, VDD)
+    assert figures["model_law_duty_pct"] == 52.125
+    assert figures["model_law_err_pct"] == pytest.approx(1.825, abs=0.01)
+
+
+def test_cal_fails_when_the_model_exits_with_an_error(tmp_path, monkeypatch):
+    folder = cal_transient(cal_folder(tmp_path, "detector_ok.log"), -2.5, 50.3)
+    monkeypatch.setattr(blocks.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
+        command, 1, (CASES / "model_ok.log").read_text(), ""))
+    with pytest.raises(blocks.BenchError):
+        cal.figures(folder, VDD)
+
+
 # MODEL
 
 def expected_code(parameters):
@@ -131,10 +189,34 @@ def expected_code(parameters):
 @pytest.mark.parametrize("offset", [-3.3, -1.0, 0.1, 2.05, 7.9])
 def test_model_ends_where_the_search_must(tmp_path, offset):
     parameters = inputs(offset_pct=offset)
-    [(code, duty, _, done_ns)] = blocks.run_model(tmp_path, [parameters])
-    assert code == expected_code(parameters)
-    assert 0 < done_ns < 1100
-    assert abs(duty - (50.0 + offset + 0.2)) <= 0.21
+    [result] = blocks.run_model(tmp_path, [parameters])
+    assert result.code == expected_code(parameters)
+    assert 0 < result.done_ns < 1100
+    assert abs(result.duty_pct - (50.0 + offset + 0.2)) <= 0.21
+
+
+# law() is linear on each side, so interpolation between the knots gives it exactly.
+@pytest.mark.parametrize("code", [0.0, 0.5, 7.5, -7.5, -12.5, 20.5, -30.5, 31.5, -31.5])
+def test_model_law_at_a_given_code(tmp_path, code):
+    [result] = blocks.run_model(tmp_path, [inputs(offset_pct=-1.0)], [code])
+    assert result.law_code == code
+    assert result.law_duty_pct == pytest.approx(law(code), abs=1e-4)
+
+
+def test_model_law_codes_stay_with_their_sets(tmp_path):
+    results = blocks.run_model(tmp_path, [inputs(), inputs(shift=-5.5, offset_pct=-0.2)], [-2.5, 2.5])
+    assert [result.law_duty_pct for result in results] == pytest.approx([law(-2.5), law(2.5) - 5.5], abs=1e-4)
+
+
+@pytest.mark.parametrize("code", [3.7, 32.0, -32.5, float("nan")])
+def test_model_refuses_a_law_code_off_the_half_units(tmp_path, code):
+    with pytest.raises(blocks.BenchError):
+        blocks.run_model(tmp_path, [inputs()], [code])
+
+
+def test_model_needs_a_law_code_for_every_set(tmp_path):
+    with pytest.raises(blocks.BenchError):
+        blocks.run_model(tmp_path, [inputs(), inputs()], [0.5])
 
 
 def test_model_trims_both_ways(tmp_path):
@@ -156,12 +238,20 @@ def test_model_refuses_a_missing_input(tmp_path):
         blocks.run_model(tmp_path, [parameters])
 
 
-def test_model_runner_refuses_a_short_line(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text("53 54 55 56 57\n")
+@pytest.mark.parametrize("line", ["53 54 55 56 57", "53 54.6 56.2 59.4 62.6 65.4 51.6 50.2 47.4 44.6 42.15 0.1 0.2 0",
+                                  "53 54.6 56.2 59.4 62.6 65.4 51.6 50.2 47.4 44.6 42.15 0.1 0.2 0 3.7",
+                                  "53 54.6 56.2 59.4 62.6 65.4 51.6 50.2 47.4 44.6 42.15 0.1 0.2 0 -32"])
+def test_model_runner_refuses_a_bad_line(tmp_path, line):
+    path = tmp_path / "bad.txt"
+    path.write_text(line + "\n")
     done = subprocess.run(["vvp", "-n", str(MODEL), f"+params={path}"], capture_output=True, text=True)
     assert "model set=" not in done.stdout
     assert done.returncode != 0 or "error" in done.stdout
+
+
+def test_model_log_read():
+    [result] = blocks.read_model((CASES / "model_ok.log").read_text(), 1, [-2.5])
+    assert result == (-8.5, 50.025, 0.03, 985.0, -2.5, 52.125)
 
 
 # MONTE CARLO
