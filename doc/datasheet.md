@@ -9,7 +9,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 | Block | Made as | Function |
 |---|---|---|
 | dpa_buffer | xschem | AC-coupled inverter, self-biased through an rppd feedback resistor; the DAC current enters its gate through an rppd isolation resistor |
-| dpa_dac | xschem | mirror from the 10 uA reference, binary units 1 to 16 and a half unit, steered by the sign to source into or sink from the buffer's gate |
+| dpa_dac | xschem | a PMOS source array and an NMOS sink array, each of binary units 1 to 16 and a half unit at 0.5 uA, biased from the 10 uA reference and steered at the drains; the sign bit picks the array that reaches the buffer's gate |
 | dpa_driver | xschem, drawn | tapered inverters, the last stage split so that the output gates switch with a short dead time |
 | dpa_output | xschem, drawn | 70 um NMOS and 195 um PMOS inverter, shunt cap_cmim at sw, 3 x 66 um DC-block cap_cmim to rf_out |
 | dpa_detector | xschem, drawn | rppd divider to VDD/2, two matched two-pole rppd/cap_cmim filters, clamps that open the detector with en low or after done |
@@ -131,7 +131,7 @@ model/dpa_model.sv is a real-number SystemVerilog model of the loop for chip-lev
 - The detector is two first-order lags of 11 ns on each side, clamped to zero with en low or after done, and the comparator decides 10 ns after its strobe, with valid 2 ns after the decision.
 - The output power follows the fundamental of a rectangular wave, sin(pi D), from the power measured at code 0.
 
-At each corner the cal bench measures these parameters in short block runs (a chain stepped through the fitting codes, a detector search), runs the calibration transient beside them, then the model, and prints the difference in trimmed duty (`model_gap_pct`). The model Monte Carlo (`model_mc`, slow_cold) switches in the kit's mismatch sections itself, runs 10 detector and 10 chain samples with fixed seeds, and draws 1000 sets of offset, untrimmed duty and gap from their spreads, with the duty law and output power of the nominal chain.
+At each corner the cal bench measures these parameters in short block runs (a chain stepped through the fitting codes, a detector search), runs the calibration transient beside them, then the model, and prints the difference in trimmed duty (`model_gap_pct`). Because the model and the transistors each end within half a step of their own flip point, that difference stays small even for a wrong duty law. Two more figures test the law itself: the model's final code against the transistors' (`model_code_err`, at most 1 code), and the model's duty at the transistors' final code against their trimmed duty (`model_law_err_pct`, at most 0.25 points). The logic testbench also runs the model on four parameter sets whose final codes were worked out by hand. The model Monte Carlo (`model_mc`, slow_cold) switches in the kit's mismatch sections itself, runs 10 detector and 10 chain samples with fixed seeds, and draws 1000 sets of offset, untrimmed duty and gap from their spreads, with the duty law and output power of the nominal chain.
 
 ## Use
 

@@ -209,3 +209,42 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Seen in `bash flow/run.sh` once the search took its decisions only while run is high (commit 5c38e27 plus that change). The detailed router spent 19 iterations and 618 CPU-seconds on one Metal3 spacing violation between the clk pin and VDD at the left edge of the die, against 20 seconds before.
 - Cause: the pin placer had put clk on a row boundary of the left edge, where the power ring's via stacks down to the Metal1 rails sit on Metal3.
 - Fix: pins stay off the left and right edges (`PLACE_PINS_ARGS` in `flow/config.mk`). Detailed routing is back to 20 seconds, and the slacks are 0.38 and 0.12 ns with no violation.
+
+## The trim bench was lighter than the chain
+
+- Seen on reading the decks: trim left out the detector on sw and the estimated loads at inj, buf_out and rf_out that chain carries, and it ran the carrier at a fixed 403 MHz.
+- Fix: trim carries the same loads, split supplies and kit buffers as chain, takes the carrier from `fc`, writes it into the record, and its measurement fails when sw runs at another frequency.
+- With the old DAC the largest step moved from 0.573% to 0.576% at sf_hot, and the run took 14.6 CPU-minutes against 9.3 to 9.8 in the last CI run (`signoff sim signoff/dpa.toml trim --corner sf_hot`, design time, other runs sharing the cores).
+
+## The sign step sat on a weak-inversion mirror
+
+- Seen in the trim bench at sf_hot (same run as above): the -1 to 0 step was 0.576% while every other step lay between 0.37% and 0.49%.
+- Cause: the sink side reached inj through a 1:1 NMOS mirror that turned on at one unit (0.5 uA) at code -1, with a gain near 1.3.
+- Fix: the sink has its own NMOS unit array, biased from the iref line and steered at the drains like the source units. Both arrays run whenever en is high, so no mirror turns on with the code. The DAC mismatch bench now reads the sign step at 0.99 to 1.01 of the mean step over its 20 samples.
+
+## The sink carry fell short with equal steering switches
+
+- Seen in the DAC bench at slow_cold on the first sink array: the 15 to 16 carry on the sink side read 0.914 of the mean step.
+- Cause: every bit had the same 1/2 um steering switch, so b4 dropped 70 mV across its switch where b0 dropped 4.5 mV, and the units' output conductance turned that into 9% of a step.
+- Fix: the switches scale with the bit weight, so every unit sees the same drop.
+
+## The sign step fell short at 85 C
+
+- Seen in the DAC bench at fast_hot: the sign step read 0.879 of the mean step.
+- Cause: the off halves of the steering switches leaked about 63 nA at 85 C into or out of inj.
+- Fix: narrower switches, L = 0.26 um on the sink side's PMOS switches and minimum-size dumps. The sign step now reads 0.983 at fast_hot.
+
+## The sink full scale ran 2.7% above the source's
+
+- Seen in the DAC bench at fast_hot: a separate NMOS diode for the sink array sat near 0.35 V of drain voltage while the units sat near 0.6 V.
+- Fix: Mref, the diode on iref, is the sink array's own reference, and the source diode is fed from the same line. The mismatch of the two full scales is now at most 1.3% over the five corners.
+
+## The source carry spread missed 3% of a step
+
+- Seen in the DAC bench over 60 samples at typ with 2/8 um PMOS units: the 15 to 16 carry had a spread (sigma) of 3.19% of a step.
+- Fix: 2.5/10 um PMOS units (25 um^2) and 2/32 um NMOS units (64 um^2), which give 2.54% and 2.05% over the same 60 samples.
+
+## The 40 ns code windows overstate the largest step
+
+- Seen in `make trim-settling` (sf_hot, 80 ns windows, the DAC above, design time) against the same bench with 40 ns windows: the largest step read 0.460% against 0.473%, and the drift within a window fell from 0.048% to 0.005%.
+- Cause: the windows after the major carries (+-16, +-8, +-24) still settle, because many toggled unit drains kick the DAC's gate lines. The code duties of the two runs differ by at most 0.053% and the steps by at most 0.026% (+15 to +16), and the 40 ns figure reads high, never low.
