@@ -16,16 +16,16 @@ C {ipin.sym} -600 -80 0 0 {name=p9 lab=b1}
 C {ipin.sym} -600 -40 0 0 {name=p10 lab=b0}
 C {ipin.sym} -600 0 0 0 {name=p11 lab=half}
 C {iopin.sym} -600 40 0 0 {name=p12 lab=inj}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -700 0 0 {name=Mpi_en l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -700 0 0 {name=Mpi_en l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -730 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 -670 0 1 {name=l2 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -320 -700 0 0 {name=l3 sig_type=std_logic lab=en}
 C {lab_pin.sym} -280 -700 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {local inverter, no static current} -240 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -600 0 0 {name=Mni_en l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
+T {local inverter, sized to swing Ccancel within a few ns} -240 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -600 0 0 {name=Mni_en l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -630 0 1 {name=l5 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -280 -570 0 1 {name=l6 sig_type=std_logic lab=vss}
@@ -137,6 +137,10 @@ C {lab_pin.sym} -280 -270 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 -300 0 0 {name=l67 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -280 -300 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {20 sink units on iref, so the sink needs no mirror of its own} -240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -450 0 0 {name=Ccancel model=cap_cmim w=25.1e-6 l=25.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -480 0 1 {name=l901 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -300 -420 0 1 {name=l902 sig_type=std_logic lab=en_b}
+T {about 0.95 pF: en_b falls as the sink drains leave triode at en, and pulls back the charge they push onto iref} -240 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=Mnpb l=32u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
