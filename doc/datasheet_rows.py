@@ -14,6 +14,7 @@ SOURCES = {
     "stability": MIXED, "startup": MIXED, "model_mc": "model, fed by schematic and extracted block runs",
     "logic": "RTL in Icarus and Verilator", "flow": "routed netlist, OpenSTA",
     "dead_time": "extracted", "output_efficiency": "extracted", "detector_settling": "extracted", "lead": "extracted",
+    "dac": "DAC schematic",
 }
 # The logic rows are judged once, whatever corner signoff files them under.
 PLACES = {"logic": "no analog corner", "flow": "slow and fast libraries"}
@@ -99,7 +100,8 @@ def table(limits_path, values, run, prefix=""):
 BY_CORNER = [
     ("Duty error after trim (%)", "cal", "duty_err_pct", 2), ("Untrimmed (%)", "cal", "untrimmed_err_pct", 2),
     ("Final code", "cal", "final_code", 1), ("Model code", "cal", "model_code", 1),
-    ("Model gap (points)", "cal", "model_gap_pct", 2), ("Pout (dBm)", "cal", "pout_dbm", 2),
+    ("Model gap (points)", "cal", "model_gap_pct", 2), ("Law error (points)", "cal", "model_law_err_pct", 2),
+    ("Pout (dBm)", "cal", "pout_dbm", 2),
     ("Efficiency (%)", "cal", "efficiency_pct", 1), ("H2 (dBc)", "cal", "h2_dbc", 1),
     ("Untrimmed H2 (dBc)", "cal", "untrimmed_h2_dbc", 1), ("Done (us)", "cal", "done_us", 3),
     ("Supply (mW)", "cal", "supply_mw", 2), ("Span up (%)", "row", "trim_span_up", 1),

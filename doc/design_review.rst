@@ -8,7 +8,12 @@ requirement was eased. A second reading of the plan added S1 and S2. The first
 whole circuit was then read as a netlist and a set of benches, its cal
 transient was rerun at typ and at slow_cold with four mismatch samples, and
 the plan for the drawn core, the model and the logic was read by one more
-reviewer. That reading added T1 to T7.
+reviewer. That reading added T1 to T7. With every row met at the five
+corners and four cells drawn, the whole project was read once more and its
+cal bench was run at conditions outside the CI rows, which added U1 to U7.
+The plan for the repairs and the work beyond the specification was then read
+by one more reviewer, which added V1 to V5. This table carries the findings
+whose repairs are built so far (U1, U2, U7 and V3).
 
 The last column says which test or run covers the finding and whether it
 exists yet. Items that do not exist yet are listed in ``signoff/pending``.
@@ -230,4 +235,56 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The ``lead`` row of ``signoff/dpa_comparator.toml`` at typ,
        slow_cold and fast_hot on the extracted layout: exists, met (2.37 to
        3.15 ns). The flow's setup row, whose worst path is cmp: exists, met.
-
+   * - U1
+     - The largest trim step read 0.573% at sf_hot against 0.6%, on a trim
+       bench that left out the detector on sw and the wire loads that chain
+       carries, with nominal devices. The steps at the sign change and at
+       the 15 to 16 carry vary by 5 to 6% of a step over mismatch.
+     - high
+     - The trim bench carries chain's loads and takes the carrier from
+       ``fc``. The sink gets its own unit array steered at the drains, the
+       units grow, and the largest nominal step must be at most 0.54% with
+       both spans at least 8.8%.
+     - ``benches/trim.sp`` with the detector, the wire loads and ``fc``, and
+       the trim rows at five corners: exists. The DAC mismatch bench
+       (``dac_step_ratio``, 20 samples at typ): exists. ``make trim-mc``
+       (eight samples at sf_hot and slow_cold, ``doc/trim_runs.md``):
+       exists, recorded. Figures: see the state under V3.
+   * - U2
+     - ``model_gap_pct`` is bounded by construction, because the model and
+       the transistors each end within half a step of their own flip point.
+       A model whose slope is 40% off still passes.
+     - medium
+     - Two project rows printed by cal at every corner: the model's final
+       code against the transistors' (at most 1 code), and the model's duty
+       law at the transistors' final code against their trimmed duty (at
+       most 0.25 points). Known-answer model cases in the logic bench.
+     - The ``model_code`` and ``model_law`` rows of ``signoff/dpa.toml``:
+       exist. The law is evaluated by the model's own SystemVerilog
+       (``dpa_duty_law`` in ``model/dpa_model.sv``, through
+       ``model/dpa_model_run.sv``). Four hand-worked cases in
+       ``tb/dpa_sar_tb.sv`` check the final code and the duty there. The
+       planted fault ``model_slope_scaled`` makes the law 1.5 times as steep
+       and names the ``logic_bench`` row: exists; by hand on a copy it failed
+       727 checks, all four known answers among them.
+   * - U7
+     - In cal runs at conditions that the CI rows do not cover, the model
+       ended one code from the transistors and ``model_gap_pct`` reached
+       0.50 points of its 0.7.
+     - medium
+     - U2's rows make a code apart visible. The cal bench's block runs stay
+       in step with its transient.
+     - The ``model_code`` row at five corners: exists.
+   * - V3
+     - The sink's 1:1 mirror turns on at 0.5 uA in weak inversion with a
+       gain near 1.3 at code -1, so the sign step is 1.27 to 1.44 times the
+       mean step, its mismatch is 5 to 6% of a step, and the carry adds
+       about 5.6% with 1/4 um units.
+     - high
+     - A sink unit array steered at the drains, units grown until the
+       carry's spread is at most 3% of a step, and the DAC row at 1.25.
+     - ``xschem/dpa_dac.sch`` has 2.5/10 um PMOS source units and 2/32 um
+       NMOS sink units, and the DAC mismatch bench prints the sign step, the
+       carry and the largest step apart: exists. In a design-time run of 60
+       samples at typ the carry's spread was 2.54% (source) and 2.05%
+       (sink) of a step, and the sign step's 0.45%.

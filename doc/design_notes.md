@@ -247,4 +247,20 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 ## The 40 ns code windows overstate the largest step
 
 - Seen in `make trim-settling` (sf_hot, 80 ns windows, the DAC above, design time) against the same bench with 40 ns windows: the largest step read 0.460% against 0.473%, and the drift within a window fell from 0.048% to 0.005%.
-- Cause: the windows after the major carries (+-16, +-8, +-24) still settle, because many toggled unit drains kick the DAC's gate lines. The code duties of the two runs differ by at most 0.053% and the steps by at most 0.026% (+15 to +16), and the 40 ns figure reads high, never low.
+- Cause: the windows after the major carries (+-16, +-8, +-24) still settle. A bit put on the bus must charge its drains from the dump rail (0 V or VDD) to the bus voltage, and that charge is drawn from inj, about 26 fC on the source side and 15 fC on the sink side at the 15 to 16 carry (slow_cold). The DAC's own current settles within about 10 ns with inj held through 2 kohm, so the slower tail is the chain recovering from that charge, not the DAC's gate lines.
+- Tried and dropped: dump rails held near the bus by a diode-connected NMOS (source) and PMOS (sink), so that a toggled drain barely moves. It halved the glitch charge and cut the carry drift at slow_cold from 0.059% to 0.039%, but the trim bench at slow_cold read a 0.68% step at -7 to -8 and a drift of 0.133% at small sink codes (scratch runs, cause not found), so the rails were removed.
+- The code duties of the two runs differ by at most 0.053% and the steps by at most 0.026% (+15 to +16), and in this run the 40 ns figure reads 0.013% high.
+
+## The DAC's gate lines settle slowly after en
+
+- Seen in scratch transients of the DAC alone (design time), with en rising and code +16 or -16 held into a fixed voltage behind 2 kohm. At typ the source current was 57% low 300 ns after en, 26% at 450 ns, 9% at 600 ns and 0.4% at 800 ns, and the sink current 39% high 30 ns after en, 15% at 300 ns, 9% at 450 ns, 5% at 600 ns and 2.5% at 800 ns. slow_cold was a little slower (source 30% low and sink 7% high at 450 ns).
+- Cause: the larger units put about 4000 um^2 of gate on the iref line, which the 10 uA diode drives, and about 1000 um^2 on pbias, which slews from VDD at 4 uA. With en low every bias is off and the sink drains have no path, so at en the sink drains leave triode and push channel charge onto the iref line.
+- Effect: the magnitude strobes come 470 to 970 ns after en, so the first bits decided on a current 9% (sink) to 26% (source) off, and the trimmed duty still crept up after done. In single cal runs at the five corners (design time) the model's duty law at the transistors' final code missed its row at fs_hot, 0.256 points against 0.25, while the duty rose by 0.014% over the last 100 ns of the record.
+- Fix, sink side: a 0.95 pF cap_cmim from en_b to the iref line, driven by a larger enable inverter. en_b falls as the sink drains rise, so it draws back about the charge they push onto the line. A scratch sweep of 0.5, 1.0 and 1.5 pF at typ, slow_cold and fast_hot put the best value near 0.9 to 1.0 pF. With 0.95 pF the sink current is within 0.07% (typ), 1.1% (slow_cold) and 1.8% (the 85 C corners) 450 ns after en, and within 0.02% to 0.7% at 800 ns. The cal runs at the five corners then met the law's row (0.05 to 0.18 points) with the final codes unchanged.
+- Not fixed, source side: pbias still slews from VDD at 4 uA, and the cap's early pull on the iref line also slows Mnpb, so the source current is now 42% low 450 ns after en and 8% low at 800 ns at typ (49% and 9% at slow_cold). A cap from en_b to pbias (1 to 2 pF in a scratch sweep) helped at 450 ns but left errors of -4% to +4% at 900 ns over the five corners, so it was not added. Every corner trims on the sink side today. The item is listed in `signoff/pending`.
+
+## The calibration blocks draw more than their budget after done
+
+- Seen in single cal runs with the new DAC (design time): the calibration supply carries 49.9 uA at typ (60 uW at 1.2 V, against the plan's cap of 50 uW) and 48.2 to 51.4 uA at the 1.08 V corners (52 to 56 uW, cap 40 uW) and 52.5 uA at fast_hot (69 uW). The CI run on commit d5192c8, with the old DAC, read 38 uA at typ.
+- Cause: both unit arrays run whenever en is high, so the sink array's 15.75 uA and its share of the reference flow even while the code sources current.
+- Effect: efficiency fell by about 0.2 points (39.8% at typ, 38.1% at fast_hot), far inside its row. The budget line is not met and is not a row.

@@ -1,0 +1,45 @@
+# Trim runs outside CI
+
+These runs check the trim bench beyond its CI rows. Both use `benches/trim.sp`, the chain from the buffer to the 50 ohm load with the detector on sw and the estimated wire loads, stepped from code 0 through +1 to +31 and -1 to -31. The driver, output stage and detector are simulated from their extracted layouts, the buffer and the DAC from their schematics. Each code's duty is the crossing duty at sw over the second half of its window.
+
+## Mismatch
+
+`make trim-mc` (`signoff/trim_mc.toml`) runs trim at sf_hot and slow_cold, the corners with the steepest duty against code, nominal and with eight fixed-seed mismatch samples each. It ran on commit 69fb3b1. The next commit (5390935) adds the DAC's cancelling capacitor from en_b to the iref line and a larger enable inverter; en is held high through the whole trim bench, so neither moves these figures. The table was written from the run's `post.log` files.
+
+| Corner | Sample | Largest step (%) | Span up (%) | Span down (%) | Slope (%/code) | Duty at code 0 (%) | Largest drift in a window (%) |
+|---|---|---|---|---|---|---|---|
+| sf_hot | nominal | 0.473 | 13.89 | 13.42 | 0.440 | 52.13 | 0.048 |
+| sf_hot | 1 | 0.468 | 13.82 | 13.38 | 0.439 | 51.74 | 0.055 |
+| sf_hot | 2 | 0.475 | 13.85 | 13.34 | 0.439 | 52.70 | 0.042 |
+| sf_hot | 3 | 0.471 | 13.86 | 13.44 | 0.440 | 52.00 | 0.049 |
+| sf_hot | 4 | 0.474 | 13.81 | 13.32 | 0.438 | 52.09 | 0.045 |
+| sf_hot | 5 | 0.479 | 13.94 | 13.42 | 0.441 | 52.19 | 0.051 |
+| sf_hot | 6 | 0.481 | 14.00 | 13.55 | 0.444 | 52.12 | 0.054 |
+| sf_hot | 7 | 0.481 | 13.93 | 13.45 | 0.442 | 52.10 | 0.050 |
+| sf_hot | 8 | 0.478 | 14.08 | 13.58 | 0.446 | 51.91 | 0.052 |
+| slow_cold | nominal | 0.532 | 15.39 | 14.27 | 0.478 | 54.08 | 0.050 |
+| slow_cold | 1 | 0.518 | 15.27 | 14.19 | 0.475 | 53.68 | 0.057 |
+| slow_cold | 2 | 0.532 | 15.43 | 14.27 | 0.479 | 54.72 | 0.056 |
+| slow_cold | 3 | 0.519 | 15.33 | 14.29 | 0.478 | 54.05 | 0.059 |
+| slow_cold | 4 | 0.515 | 15.29 | 14.17 | 0.475 | 54.22 | 0.053 |
+| slow_cold | 5 | 0.533 | 15.40 | 14.26 | 0.478 | 54.11 | 0.069 |
+| slow_cold | 6 | 0.543 | 15.52 | 14.42 | 0.483 | 54.07 | 0.060 |
+| slow_cold | 7 | 0.535 | 15.32 | 14.25 | 0.477 | 53.99 | 0.058 |
+| slow_cold | 8 | 0.530 | 15.74 | 14.52 | 0.488 | 53.89 | 0.060 |
+
+- Every sample's largest step is within 0.6%, the worst being 0.543% (slow_cold, sample 6). The nominal largest step is 0.532% at slow_cold, within the 0.54% aimed at.
+- The mismatch moves the largest step by at most 0.017% from nominal at slow_cold and 0.008% at sf_hot, and the spans by at most 0.35%. The untrimmed duty at code 0 spreads by about 1% from sample to sample, which the trim takes out.
+- The drift within a window is close to that of the nominal runs (0.042 to 0.069%), so the largest steps here likely read high by about as much as the nominal one in the next section (0.013% at sf_hot).
+
+## Window length
+
+`make trim-settling` runs the same bench at sf_hot with every code window twice as long (80 ns, code 0 for 80 ns and the first sink code for 160 ns). It ran on the working tree that became commit e8134e5 (the same deck and DAC), and is compared with a 40 ns run of the same tree at the same corner (`signoff sim signoff/dpa.toml trim --corner sf_hot`, design time).
+
+| Window | Largest step (%) | Span up (%) | Span down (%) | Drift within a window, largest (%) |
+|---|---|---|---|---|
+| 40 ns | 0.473 | 13.89 | 13.42 | 0.048 |
+| 80 ns | 0.460 | 13.95 | 13.43 | 0.005 |
+
+- The 40 ns windows still settle after the major carries (+-16, +-8, +-24), where many unit drains move between a dump rail and the bus and their charge is drawn from inj. Elsewhere the drift stays at or below 0.022%.
+- Code by code, the duties of the two runs differ by at most 0.053% (code +31) and the steps by at most 0.026% (+15 to +16). The 40 ns figure for the largest step reads 0.013% high, so the CI row errs on the safe side.
+- The plan asks for 0.02% of settling before a window is measured, which the 40 ns windows do not give at the carries. Doubling every window would double trim's CPU time, so the item stays listed in `signoff/pending`.
