@@ -249,7 +249,9 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        the trim rows at five corners: exists. The DAC mismatch bench
        (``dac_step_ratio``, 20 samples at typ): exists. ``make trim-mc``
        (eight samples at sf_hot and slow_cold, ``doc/trim_runs.md``):
-       exists, recorded. Figures: see the state under V3.
+       exists, recorded. In the CI run on commit fb2fd63 the largest
+       nominal step is 0.532% (slow_cold) and the smallest span 9.57% (down,
+       fast_hot), and the 16 recorded samples reach 0.543% at most.
    * - U2
      - ``model_gap_pct`` is bounded by construction, because the model and
        the transistors each end within half a step of their own flip point.
@@ -266,7 +268,12 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        ``tb/dpa_sar_tb.sv`` check the final code and the duty there. The
        planted fault ``model_slope_scaled`` makes the law 1.5 times as steep
        and names the ``logic_bench`` row: exists; by hand on a copy it failed
-       727 checks, all four known answers among them.
+       727 checks, all four known answers among them. In the CI run on commit
+       fb2fd63 the model ends on the transistors' code at four corners and
+       one code away at sf_hot, and the law lies within 0.05 to 0.18 points.
+       A first cal run at the five corners missed the law's row at fs_hot
+       (0.256 points) while the DAC was still settling from en, which the
+       DAC's cancelling capacitor mended (``design_notes.md``).
    * - U7
      - In cal runs at conditions that the CI rows do not cover, the model
        ended one code from the transistors and ``model_gap_pct`` reached
@@ -274,7 +281,8 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - medium
      - U2's rows make a code apart visible. The cal bench's block runs stay
        in step with its transient.
-     - The ``model_code`` row at five corners: exists.
+     - The ``model_code`` row at five corners: exists, met (one code apart
+       at sf_hot in the CI run on commit fb2fd63, the limit).
    * - V3
      - The sink's 1:1 mirror turns on at 0.5 uA in weak inversion with a
        gain near 1.3 at code -1, so the sign step is 1.27 to 1.44 times the
@@ -287,4 +295,6 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        NMOS sink units, and the DAC mismatch bench prints the sign step, the
        carry and the largest step apart: exists. In a design-time run of 60
        samples at typ the carry's spread was 2.54% (source) and 2.05%
-       (sink) of a step, and the sign step's 0.45%.
+       (sink) of a step, and the sign step's 0.45%. The ``dac_step_ratio``
+       row in the CI run on commit fb2fd63: 1.010 to 1.066 over its 20
+       samples, met.

@@ -16,34 +16,37 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 76cf5ff with an empty HOME, on 2026-12-20. It ended SIGNOFF PASS on all five configurations, with 4 of 4 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ.
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit fb2fd63 with an empty HOME, on 2026-12-20. Its spec check passed 22 of 22 items and the four drawn cells' configurations ended SIGNOFF PASS; the planted faults were still running when this page was written. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last three rows are the project's own (`signoff/dpa.toml`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.18108 | % | typ | 0.18108 | 0.18108 | met on the schematic | mixed |
-| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.18108 | % | typ | 0.036721 | 0.18108 | met on the schematic | mixed |
-| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.18108 | % | typ | 0.036721 | 0.18108 | met on the schematic (stretch) | mixed |
-| Output power into 50 ohm after trim | at least -3 | -1.287 | dBm | slow_cold | -1.287 | 1.2209 | met on the schematic | mixed |
-| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 38.429 | % | fast_hot | 38.429 | 42.17 | met on the schematic | mixed |
-| Second harmonic at the 50 ohm port after trim | at most -27 | -30.247 | dBc | slow_cold | -51.002 | -30.247 | met on the schematic | mixed |
-| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.99441 | us | slow_cold | 0.98609 | 0.99441 | met on the schematic | mixed |
-| Total supply power after trim | at most 7.5 | 2.5724 | mW | typ | 2.5724 | 2.5724 | met on the schematic | mixed |
-| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1728 | % | typ | 1.3491 | 5.0725 | measured on the schematic (stretch) | mixed |
-| Untrimmed second harmonic at code 0 | no limit | -26.409 | dBc | typ | -34.054 | -22.4 | measured on the schematic (stretch) | mixed |
-| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.3379 | % | typ sample 1 | 2.8421 | 3.8092 | measured on the schematic (stretch) | mixed |
-| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.6371 | % | fast_hot | 9.6371 | 14.746 | met on the schematic | mixed |
-| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.7668 | % | fast_hot | 9.7668 | 13.176 | met on the schematic | mixed |
-| Largest duty change between adjacent trim codes | at most 0.6 | 0.57297 | % | sf_hot | 0.45119 | 0.57297 | met on the schematic | mixed |
+| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.35182 | % | typ | 0.35182 | 0.35182 | met on the schematic | mixed |
+| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.35182 | % | typ | 0.023014 | 0.35182 | met on the schematic | mixed |
+| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.35182 | % | typ | 0.023014 | 0.35182 | met on the schematic (stretch) | mixed |
+| Output power into 50 ohm after trim | at least -3 | -1.2869 | dBm | slow_cold | -1.2869 | 1.2208 | met on the schematic | mixed |
+| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 38.145 | % | fast_hot | 38.145 | 41.925 | met on the schematic | mixed |
+| Second harmonic at the 50 ohm port after trim | at most -27 | -30.256 | dBc | slow_cold | -49.401 | -30.256 | met on the schematic | mixed |
+| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.99426 | us | slow_cold | 0.98618 | 0.99426 | met on the schematic | mixed |
+| Total supply power after trim | at most 7.5 | 2.5819 | mW | typ | 2.5819 | 2.5819 | met on the schematic | mixed |
+| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1758 | % | typ | 1.3706 | 5.0857 | measured on the schematic (stretch) | mixed |
+| Untrimmed second harmonic at code 0 | no limit | -26.403 | dBc | typ | -33.922 | -22.382 | measured on the schematic (stretch) | mixed |
+| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.194 | % | typ sample 1 | 2.871 | 3.5831 | measured on the schematic (stretch) | mixed |
+| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.7819 | % | fast_hot | 9.7819 | 15.387 | met on the schematic | mixed |
+| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.5661 | % | fast_hot | 9.5661 | 14.273 | met on the schematic | mixed |
+| Largest duty change between adjacent trim codes | at most 0.6 | 0.5315 | % | slow_cold | 0.34441 | 0.5315 | met on the schematic | mixed |
 | Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | -0.61 | % | typ temp=85 vdd=1.08 sample 13 | -0.61 | 0.41 | met on the schematic | extracted |
-| Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.738 | deg | typ | 84.738 | 93.845 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
-| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.084 | ns | sf_hot | 20.19 | 30.084 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
-| Trimmed duty, model against transistors, in percentage points | at most 0.7 | 0.11783 | % | slow_cold | 0.032425 | 0.11783 | met on the schematic | model against mixed |
+| Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.696 | deg | typ | 84.696 | 93.821 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
+| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.069 | ns | sf_hot | 17.699 | 30.069 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
+| Trimmed duty, model against transistors, in percentage points | at most 0.7 | 0.32671 | % | sf_hot | 0.05219 | 0.32671 | met on the schematic | model against mixed |
 | Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 | 100 | % | slow_cold | 100 | 100 | met on the schematic (stretch) | model, fed by extracted and schematic block runs |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
 | Worst setup slack of the routed trim logic, slow and fast corners | at least 0 | 0.38 | ns | typ | 0.38 | 0.38 | met | routed netlist |
 | Worst hold slack of the routed trim logic, slow and fast corners | at least 0 | 0.119 | ns | typ | 0.119 | 0.119 | met | routed netlist |
 | Router violations of the routed trim logic | at most 0 | 0 |  | typ | 0 | 0 | met | routed netlist |
+| Largest adjacent-code step of the DAC's output current over its mean step, codes -31 to +31, every mismatch sample | at most 1.25 | 1.0657 |  | typ sample 4 | 1.0103 | 1.0657 | met on the schematic | schematic (DAC alone) |
+| Final code, model against transistors | at most 1 | 1 | codes | sf_hot | 0 | 1 | met on the schematic | model against mixed |
+| Model's duty law at the transistors' final code against their trimmed duty, in percentage points | at most 0.25 | 0.18077 | % | fs_hot | 0.05219 | 0.18077 | met on the schematic | model against mixed |
 
 The drawn cells' own configurations, from the same run, each at typ, slow_cold and fast_hot on the extracted layout, DRC clean in the kit's KLayout deck and matched by LVS:
 
@@ -56,22 +59,24 @@ The drawn cells' own configurations, from the same run, each at typ, slow_cold a
 
 Figures of the cal bench (transistors, with the model beside them) and the trim bench at each corner, from the same run, written by `doc/datasheet_rows.py --corners` from its files:
 
-| Corner | Duty error after trim (%) | Untrimmed (%) | Final code | Model code | Model gap (points) | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Span up (%) | Span down (%) | Largest step (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.18 | 3.17 | -7.5 | -7.5 | 0.03 | 0.13 | 40.0 | -38.4 | -26.4 | 0.988 | 2.57 | 11.3 | 11.1 | 0.507 |
-| slow_cold | 0.07 | 4.08 | -8.5 | -8.5 | 0.12 | -1.29 | 42.2 | -30.2 | -23.6 | 0.994 | 1.76 | 14.7 | 13.2 | 0.571 |
-| fast_hot | 0.04 | 1.35 | -3.5 | -3.5 | 0.05 | 1.22 | 38.4 | -51.0 | -34.1 | 0.986 | 3.45 | 9.6 | 9.8 | 0.451 |
-| sf_hot | 0.13 | 2.08 | -4.5 | -4.5 | 0.05 | -1.06 | 39.7 | -38.3 | -29.6 | 0.994 | 1.97 | 13.5 | 12.8 | 0.573 |
-| fs_hot | 0.13 | 5.07 | -10.5 | -10.5 | 0.10 | -1.15 | 39.3 | -33.2 | -22.4 | 0.993 | 1.95 | 14.1 | 13.0 | 0.560 |
+| Corner | Duty error after trim (%) | Untrimmed (%) | Final code | Model code | Model gap (points) | Law error (points) | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Span up (%) | Span down (%) | Largest step (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.35 | 3.18 | -7.5 | -7.5 | 0.07 | 0.07 | 0.13 | 39.9 | -37.9 | -26.4 | 0.988 | 2.58 | 11.6 | 11.3 | 0.440 |
+| slow_cold | 0.10 | 4.08 | -8.5 | -8.5 | 0.11 | 0.11 | -1.29 | 41.9 | -30.3 | -23.6 | 0.994 | 1.77 | 15.4 | 14.3 | 0.532 |
+| fast_hot | 0.06 | 1.37 | -4.5 | -4.5 | 0.05 | 0.05 | 1.22 | 38.1 | -49.4 | -33.9 | 0.986 | 3.47 | 9.8 | 9.6 | 0.344 |
+| sf_hot | 0.02 | 2.09 | -4.5 | -5.5 | 0.33 | 0.12 | -1.06 | 39.3 | -38.3 | -29.6 | 0.994 | 1.99 | 13.9 | 13.4 | 0.473 |
+| fs_hot | 0.21 | 5.09 | -10.5 | -10.5 | 0.18 | 0.18 | -1.15 | 39.1 | -33.1 | -22.4 | 0.993 | 1.96 | 14.4 | 13.7 | 0.492 |
 
-- Every row is met at the five corners, including the model's agreement (0.03 to 0.12 points, on the transistors' own final code at every corner).
-- The model Monte Carlo at slow_cold drew 10 detector and 10 chain samples in the kit's mismatch sections (offset sigma 0.26%, untrimmed duty 53.99% with a sigma of 0.30%), and all 1000 model draws ended within 50 +- 2% (the worst 0.93% away).
-- Over 20 mismatch samples at typ the untrimmed duty error lies between 2.84% and 3.81%, and over 40 samples at 1.08 V, -20 C and 85 C the detector offset lies between -0.61% and +0.41%. Those 40 runs gave a lead of cmp over valid of 2.57 to 3.39 ns.
-- The routed trim logic has 0.38 ns of setup slack (cmp into `mag[1]` at the slow corner) and 0.12 ns of hold slack, with no router violation.
-- With mismatch and the whole loop (`make loop`, `doc/loop_runs.md`, on an earlier commit), 24 samples at slow_cold, sf_hot and fs_hot end within 50 +- 0.77%, and a calibration whose en drops for 80 ns during the magnitude bits ends on the undisturbed code.
-- The crossed corners (`make crossed`, `doc/crossed_corners.md`, on an earlier commit) break no block.
+- Every row of the specification is met at the five corners. The largest nominal trim step is 0.532% (slow_cold) and the smallest span 9.57% (down, fast_hot).
+- The model ends on the transistors' code at four corners and one code away at sf_hot (the `model_code` row allows one). Its duty law at the transistors' final code lies within 0.05 to 0.18 points of their trimmed duty (`model_law`, at most 0.25).
+- The DAC mismatch bench gives a largest adjacent step of 1.010 to 1.066 times the mean step over its 20 samples at typ.
+- Over 20 mismatch samples at typ the untrimmed duty error lies between 2.87% and 3.58%, and over 40 samples at 1.08 V, -20 C and 85 C the detector offset lies between -0.61% and +0.41%.
+- The routed trim logic has 0.38 ns of setup slack and 0.12 ns of hold slack, with no router violation.
+- With mismatch in the trim bench (`make trim-mc`, `doc/trim_runs.md`, commit 69fb3b1, the same trim circuit), 16 samples at sf_hot and slow_cold give a largest step of at most 0.543%.
+- With mismatch and the whole loop (`make loop`, `doc/loop_runs.md`, on an earlier commit with the old DAC), 24 samples at slow_cold, sf_hot and fs_hot end within 50 +- 0.77%, and a calibration whose en drops for 80 ns during the magnitude bits ends on the undisturbed code. It was not rerun with the new DAC.
+- The crossed corners (`make crossed`, `doc/crossed_corners.md`, on an earlier commit) break no block. They were not rerun with the new DAC.
 
-The datasheet (`doc/datasheet.md`) has the plots of this run.
+The datasheet (`doc/datasheet.md`) has the tables of this run. Its plots come from the CI run on commit 76cf5ff, before the DAC change, and say so.
 
 ## Use
 
@@ -121,15 +126,16 @@ CPU time of each simulation in the CI run above, read every 15 s from the proces
 
 | Bench | Runs in CI | CPU minutes a run | Total CPU minutes |
 |---|---|---|---|
-| cal: calibration transient (1.12 us, reltol 1e-3) | 5, and 1 for a fault | 9.5 to 13.2 | 65.0 |
-| stepped chain for the model (in cal, and once in model_mc) | 6 and 1 | 1.8 to 2.2 | 14.3 |
-| detector search for the model (in cal, and the 10 samples of model_mc) | 6 and 10 | 0.8 to 1.1 | 14.5 |
-| chain samples of model_mc | 10 | 0.2 to 0.6 | 3.8 |
-| trim (63 codes, 40 ns windows, 20 ps step limit, reltol 1e-3) | 5 | 9.3 to 9.8 | 47.4 |
-| chain | 20 mismatch samples | 0.3 to 0.6 | 9.4 |
-| detector (40 mismatch samples), and the same 40 for the fault long_divider_segment | 80 | 0.6 to 1.2 | 69.2 |
-| startup, and the same for the fault long_feedback_resistor | 10 | 0.3 to 0.7 | 5.4 |
-| dpa_detector: detector_settling | 3 | 1.5 to 1.9 | 5 |
-| dpa_driver, dpa_output, dpa_comparator benches | 3 each | under 0.5 | 2 |
+| cal: calibration transient (1.12 us, reltol 1e-3) | 5, and 1 for a fault | 14.2 to 15.7 | 89.7 |
+| stepped chain for the model (in cal, and once in model_mc) | 6 and 1 | 3.0 to 3.6 | 23.7 |
+| detector search for the model (in cal, and the 10 samples of model_mc) | 6 and 10 | 1.2 to 1.6 | 23.3 |
+| chain samples of model_mc | 10 | 0.6 to 1.0 | 7.9 |
+| trim (63 codes, 40 ns windows, 20 ps step limit, reltol 1e-3, detector and wire loads) | 5 | 16.4 to 19.4 | 89.8 |
+| chain | 20 mismatch samples | 0.6 to 1.0 | 16.2 |
+| dac | 20 mismatch samples | under 0.2 | 2.2 |
+| detector (40 mismatch samples), and the same 40 for the fault long_divider_segment | 80 | 0.9 to 1.6 | 72.9 so far |
+| startup, and the same for the fault long_feedback_resistor | 10 | 0.8 to 1.3 | 11.2 |
+| dpa_detector: detector_settling | 3 | 2.2 to 2.5 | 7.0 |
+| dpa_driver, dpa_output, dpa_comparator benches | 3 each | under 0.5 | 2.7 |
 
-The whole `.ci/run` took 50.6 minutes of wall time on 8 cores, with nothing else running, and the sampled processes used 238 CPU-minutes. A cal run with its two block runs took between 12 and 16.5 CPU-minutes. The samples do not tell which deck ran at which corner, so whether a corner passed the 15 CPU-minutes aimed at is not known. Only one transient (13.2 CPU-minutes) was long enough for that. trim stayed within its 10. The last 20 minutes held only the planted faults, which signoff runs on two cores each, so the detector fault's 40 samples set the end.
+The whole `.ci/run` took more than 70 minutes of wall time on 8 cores, with nothing else running but a 15 s sampler, and the sampled processes used about 347 so far CPU-minutes, against the 75 minutes and 360 CPU-minutes aimed at. trim grew from 9.3 to 9.8 CPU-minutes a corner to 16.4 to 19.4, because it now carries the detector on sw and the wire loads, and its DAC has two unit arrays. The last half hour held only the planted faults, and the 40 detector samples of long_divider_segment ran one at a time.
