@@ -16,7 +16,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit fb2fd63 with an empty HOME, on 2026-12-20. Its spec check passed 22 of 22 items and the four drawn cells' configurations ended SIGNOFF PASS; the planted faults were still running when this page was written. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last three rows are the project's own (`signoff/dpa.toml`).
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit fb2fd63 with an empty HOME, on 2026-12-20. It ended SIGNOFF PASS on all five configurations, with 5 of 5 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`, and pytest passed 97 tests. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last three rows are the project's own (`signoff/dpa.toml`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -133,9 +133,9 @@ CPU time of each simulation in the CI run above, read every 15 s from the proces
 | trim (63 codes, 40 ns windows, 20 ps step limit, reltol 1e-3, detector and wire loads) | 5 | 16.4 to 19.4 | 89.8 |
 | chain | 20 mismatch samples | 0.6 to 1.0 | 16.2 |
 | dac | 20 mismatch samples | under 0.2 | 2.2 |
-| detector (40 mismatch samples), and the same 40 for the fault long_divider_segment | 80 | 0.9 to 1.6 | 72.9 so far |
+| detector (40 mismatch samples), and the same 40 for the fault long_divider_segment | 80 | 0.8 to 1.6 | 95.9 |
 | startup, and the same for the fault long_feedback_resistor | 10 | 0.8 to 1.3 | 11.2 |
 | dpa_detector: detector_settling | 3 | 2.2 to 2.5 | 7.0 |
 | dpa_driver, dpa_output, dpa_comparator benches | 3 each | under 0.5 | 2.7 |
 
-The whole `.ci/run` took more than 70 minutes of wall time on 8 cores, with nothing else running but a 15 s sampler, and the sampled processes used about 347 so far CPU-minutes, against the 75 minutes and 360 CPU-minutes aimed at. trim grew from 9.3 to 9.8 CPU-minutes a corner to 16.4 to 19.4, because it now carries the detector on sw and the wire loads, and its DAC has two unit arrays. The last half hour held only the planted faults, and the 40 detector samples of long_divider_segment ran one at a time.
+The whole `.ci/run` took 99.1 minutes of wall time on 8 cores, with nothing else running but a 15 s sampler, and the sampled processes used 370 CPU-minutes, against the 75 minutes and 360 CPU-minutes aimed at. trim grew from 9.3 to 9.8 CPU-minutes a corner to 16.4 to 19.4, because it now carries the detector on sw and the wire loads, and its DAC has two unit arrays. The last 50 minutes held only the planted faults, and the 40 detector samples of long_divider_segment ran one at a time.
