@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 BENCH_INCLUDES := build/benches/trim_codes.inc build/benches/step_codes.inc
 
-.PHONY: all netlists layouts layout-plots logic logic-bench flow benches python test cal loop trim-mc trim-settling crossed band datasheet-plots clean
+.PHONY: all netlists layouts layout-plots logic logic-bench flow benches python test cal loop trim-mc trim-settling crossed band accuracy datasheet-plots clean
 
 all: netlists layouts logic benches
 
@@ -88,26 +88,29 @@ build/python.stamp: requirements.txt
 cal: netlists layouts logic benches python
 	signoff sim signoff/dpa.toml cal --corner typ
 
-# Own tests, then the whole sign-off of every configuration; the open items
-# are printed either way. The drawn cells' own configurations are short, so
-# they run beside the long one, on one core each, and print after it.
+# Own tests and the whole sign-off of every configuration; the open items are
+# printed either way. The own tests and the drawn cells' configurations are
+# short and single-threaded, so they run beside the long one and print after
+# it.
 CELL_CONFIGS := $(wildcard signoff/dpa_*.toml)
 
 test: netlists layouts logic benches python
-	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/cells; status=0; \
+	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
 	for config in $(CELL_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    ( signoff run $$config -j 1 > build/cells/$$name.log 2>&1; echo $$? > build/cells/$$name.status ) & \
 	done; \
-	echo "== signoff run signoff/dpa.toml"; signoff run signoff/dpa.toml -j 8 || status=1; \
+	echo "== signoff run signoff/dpa.toml"; signoff run signoff/dpa.toml -j $$(nproc) || status=1; \
 	wait; \
 	for config in $(CELL_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo; echo "== signoff run $$config"; cat build/cells/$$name.log; \
 	    test "$$(cat build/cells/$$name.status)" = 0 || status=1; \
 	done; \
-	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo; echo "== signoff/pending"; cat signoff/pending; \
+	echo; echo "== pytest"; cat build/pytest.log; \
+	test "$$(cat build/pytest.status)" = 0 || status=1; exit $$status
 
 # DATASHEET PLOTS
 # The PNGs in doc/ from a finished sign-off run and the band runs. LABEL
@@ -138,11 +141,11 @@ trim-mc: all python
 	    --out build/signoff/trim_mc > build/trim_mc.txt; \
 	status=$$?; cat build/trim_mc.txt; exit $$status
 
-# trim at sf_hot with code windows twice as long, to show how far the 40 ns
-# windows' settling reaches the step figure. The default include is written
-# again afterwards.
+# trim at sf_hot with three times the settling before every measured window,
+# to show that the windows are settled. The default include is written again
+# afterwards.
 trim-settling: all python
-	$(PYTHON) benches/trim_codes.py trim --window 80 > build/benches/trim_codes.inc
+	$(PYTHON) benches/trim_codes.py trim --scale 3 > build/benches/trim_codes.inc
 	signoff sim signoff/dpa.toml trim --corner sf_hot --out build/signoff/trim_settling > build/trim_settling.txt; \
 	status=$$?; $(PYTHON) benches/trim_codes.py trim > build/benches/trim_codes.inc; \
 	cat build/trim_settling.txt; exit $$status
@@ -157,3 +160,40 @@ crossed: all python
 	    --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0 \
 	    --out build/signoff/crossed > build/crossed.txt; \
 	status=$$?; cat build/crossed.txt; exit $$status
+
+# ACCURACY STUDY
+# trim, cal, chain and the detector search at slow_cold and sf_hot, each with
+# its own integration settings (new), with those of commit fb2fd63 restored in
+# copies of the decks (old), and with half the old step limit (half). trim
+# keeps its old settings, so it has no old run of its own. The detector search
+# also runs at reltol 1e-5 (tight), since no step limit binds there. The
+# longest runs go first. Recorded in doc/accuracy.md.
+OLD_OPTIONS_trim      := method=gear reltol=1e-3 trtol=7
+OLD_OPTIONS_cal       := method=gear reltol=1e-3 trtol=7
+OLD_OPTIONS_cal_steps := method=gear reltol=1e-3 trtol=7
+OLD_OPTIONS_chain     := method=gear reltol=1e-4 trtol=7
+OLD_OPTIONS_detector  := method=gear reltol=1e-4 trtol=7
+OLD_TMAX_cal       := 25p
+OLD_TMAX_cal_steps := 25p
+OLD_TMAX_chain     := 10p
+OLD_DECKS := $(patsubst %,build/accuracy/benches/%.sp,trim cal cal_steps chain detector)
+STUDY_RUNS := trim half slow_cold trim half sf_hot cal half slow_cold cal half sf_hot \
+              trim new slow_cold trim new sf_hot \
+              $(foreach bench,cal chain detector,$(foreach variant,old new,$(bench) $(variant) slow_cold $(bench) $(variant) sf_hot)) \
+              chain half slow_cold chain half sf_hot detector half slow_cold detector half sf_hot \
+              detector tight slow_cold detector tight sf_hot
+
+build/accuracy/benches/%.sp: benches/%.sp
+	@mkdir -p $(@D)
+	sed -e 's/^\.options method=.*/.options $(OLD_OPTIONS_$*)/' \
+	    $(if $(OLD_TMAX_$*),-e 's/^\.param tmax=.*/.param tmax=$(OLD_TMAX_$*)/') $< > $@
+	@grep -q '^\.options $(OLD_OPTIONS_$*)$$' $@ || { echo "$< has no .options line to replace"; rm -f $@; exit 1; }
+
+build/accuracy/tight/detector.sp: benches/detector.sp
+	@mkdir -p $(@D)
+	sed -e 's/^\.options method=.*/.options method=gear reltol=1e-5/' $< > $@
+	@grep -q '^\.options method=gear reltol=1e-5$$' $@ || { echo "$< has no .options line to replace"; rm -f $@; exit 1; }
+
+accuracy: all python $(OLD_DECKS) build/accuracy/tight/detector.sp
+	echo $(STUDY_RUNS) | xargs -n 3 -P 8 sh benches/accuracy.sh
+	grep -H . build/accuracy/*.cpu

@@ -47,8 +47,12 @@ def project_text(path):
 
 
 def write_deck(template, folder, header, netlist):
-    """The deck at this corner: models and cells first, the corner's parameters again at the end."""
-    lines = project_text(ROOT / template).split("\n")
+    """The deck at this corner: models and cells first, the corner's parameters again at the end.
+
+    DPA_DECKS names another folder to take the templates from (the accuracy study's copies).
+    """
+    source = ROOT / os.environ.get("DPA_DECKS", "benches") / Path(template).name
+    lines = project_text(source).split("\n")
     title, body = lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
     # The deck's own defaults come after the header, so the corner's values
     # are repeated below them. ngspice loses a twice-defined parameter that

@@ -32,19 +32,24 @@ xl rf_out load dpa_inductor
 rload load 0 50
 cdone done 0 20f
 
-.save v(xdut.sw) v(load) v(en) v(done) v(xdut.sign) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0) v(xdut.half)
+.save v(xdut.sw) v(load) v(en) v(done) v(xdut.cmp_clk) v(xdut.det_p) v(xdut.det_n) v(xdut.sign) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0) v(xdut.half)
 .save i(vbuf) i(vdrv) i(vout) i(vcal)
 
-* Against reltol 1e-4 this moved the untrimmed duty by under 0.03% and the
-* power by under 0.01 dB in two thirds of the time. A last decision that is
-* marginal can still end one code apart.
-.options reltol=1e-3
+* Gear with reltol 1e-3 and a 25 ps limit. Against half that limit this moves
+* the duty and the strobe readings by at most 0.021% (doc/accuracy.md), and a
+* last decision that is marginal can still end one code apart.
+.param tmax=25p
+.options method=gear reltol=1e-3
+.csparam tmax_s={tmax}
 
 .control
 let stop = stop_s
-tran 20p $&stop 0 25p
+let tmax = tmax_s
+tran 20p $&stop 0 $&tmax
 let carrier = 0*time + carrier_hz
 let sw = v(xdut.sw)
+let cmp_clk = v(xdut.cmp_clk)
+let det = v(xdut.det_p) - v(xdut.det_n)
 let sign = v(xdut.sign)
 let b4 = v(xdut.b4)
 let b3 = v(xdut.b3)
@@ -58,6 +63,6 @@ let i_out = i(vout)
 let i_cal = i(vcal)
 set wr_singlescale
 set wr_vecnames
-wrdata cal.txt carrier v(en) v(done) sw v(load) sign b4 b3 b2 b1 b0 half i_buf i_drv i_out i_cal
+wrdata cal.txt carrier v(en) v(done) sw v(load) cmp_clk det sign b4 b3 b2 b1 b0 half i_buf i_drv i_out i_cal
 .endc
 .end

@@ -50,13 +50,19 @@ xl rf_out load dpa_inductor
 rload load 0 50
 
 .save v(sw) v(load) v(sign) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)
-.options reltol=1e-3
+* Gear with reltol 1e-3 and a 20 ps limit (doc/accuracy.md). The trapezoidal
+* rule and larger limits scattered the duty from period to period by up to
+* 0.05%, which the fitting duties of the model would carry.
+.param tmax=20p
+.options method=gear reltol=1e-3
+.csparam tmax_s={tmax}
 
 .csparam stop_s={steps_stop}
 
 .control
 let stop = stop_s
-tran 20p $&stop 0 25p
+let tmax = tmax_s
+tran 20p $&stop 0 $&tmax
 let carrier = 0*time + carrier_hz
 let sw = v(sw)
 set wr_singlescale

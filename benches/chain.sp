@@ -51,8 +51,16 @@ rload load 0 50
 
 .save v(sw) v(sign) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)
 
+* Trapezoidal with trtol 1 and a 30 ps limit: within 0.013% of the duty at
+* half the old 10 ps limit, at half the CPU time (doc/accuracy.md). Its
+* scatter from period to period averages out over the 12 measured periods.
+.param tmax=30p
+.options method=trap reltol=1e-3 trtol=1
+.csparam tmax_s={tmax}
+
 .control
-tran 2p 60n 0 10p
+let tmax = tmax_s
+tran 2p 60n 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt v(sw) v(sign) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)

@@ -38,20 +38,30 @@ Cwv valid 0 3f
 xout out_load out vdd 0 sg13g2_buf_1
 xvalid valid_load valid vdd 0 sg13g2_buf_1
 
+* Trapezoidal with trtol 1. The pulse edges, not the step limit, set the time
+* points here, and gear needed reltol 1e-5 to agree with it on the reading
+* (doc/accuracy.md).
+.param tsearch = 200p
+.options method=trap reltol=1e-3 trtol=1
+.csparam tmaxc = {tsearch}
+
 .control
-save v(out) v(valid) v(clk)
+save v(out) v(valid) v(clk) v(det_p) v(det_n)
 let half = vddc/2
-let low = -2.56
-let high = 2.56
+* Seven halvings from +-1.6% leave the flip within 0.0125% of duty, and the
+* range still holds the row's 1.5%.
+let low = -1.6
+let high = 1.6
 let seen_low = 0
 let seen_high = 0
 let aborted = 0
 let lead_min = 1
 let decide_max = 12e-9
-let steps = 8
+let steps = 7
 let trials = vector(steps)
 let decide_times = vector(steps)
 let step = 0
+let reading_pct = 0
 
 * BISECTION OVER TRANSIENTS
 while step < steps
@@ -69,7 +79,12 @@ while step < steps
       let tstop = tlongc
     end
     reset
-    tran 20p $&tstop 0 200p
+    tran 20p $&tstop 0 $&tmaxc
+    if step = 0
+      meas tran det_p_at find v(det_p) at=$&tstrobec
+      meas tran det_n_at find v(det_n) at=$&tstrobec
+      let reading_pct = (det_p_at - det_n_at)/vddc*100
+    end
     let after = time gt (tstrobec - 1e-9)
     let valid_high = vecmax((v(valid) gt half)*after)
     let last = length(time) - 1
@@ -136,6 +151,7 @@ if seen_low*seen_high*(1 - aborted) > 0
   let lead_ns = lead_min*1e9
   let decide_ns = decide_best*1e9
   print offset_pct
+  print reading_pct
   print lead_ns
   print decide_ns
 else

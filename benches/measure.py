@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from trim_codes import MODEL_KNOTS
+from trim_codes import MEASURE_NS, MODEL_KNOTS
 
 LOAD_OHM = 50.0
 CARRIER_TOLERANCE = 1e-3  # record against the deck's carrier parameter
@@ -14,6 +14,7 @@ GLITCH_S = 2e-9           # code bits of one step land within this
 UNTRIMMED_WINDOW_S = 60e-9
 SETTLE_AFTER_DONE_S = 30e-9
 STEP_WINDOW_S = 40e-9
+MEASURE_S = MEASURE_NS * 1e-9
 
 
 class MeasureError(Exception):
@@ -139,13 +140,13 @@ def code_segments(waves, vdd):
 
 
 def settled_duty(waves, vdd, segment):
-    """Duty over the second half of a code window, and its drift from the first to the second half of that."""
-    start, stop, _ = segment
-    time, sw = waves["time"], column(waves, "sw")
-    middle, quarter = (start + stop) / 2, (start + 3 * stop) / 4
-    early = crossing_duty(time, sw, vdd / 2, middle, quarter)
-    late = crossing_duty(time, sw, vdd / 2, quarter, stop)
-    return crossing_duty(time, sw, vdd / 2, middle, stop), late - early
+    """Duty over the whole periods of a code window's measured end, and its drift from the first to the last period."""
+    start, stop, code = segment
+    if stop - start < MEASURE_S:
+        raise MeasureError(f"the window of code {code:+g} is shorter than its measured part")
+    rises, falls = whole_periods(waves["time"], column(waves, "sw"), vdd / 2, stop - MEASURE_S, stop)
+    periods = 100.0 * (falls - rises[:-1]) / np.diff(rises)
+    return 100.0 * np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]), periods[-1] - periods[0]
 
 
 # BENCHES
@@ -225,6 +226,15 @@ def carrier_frequency(waves, vdd, start):
     return stated
 
 
+def strobe_readings(waves, vdd):
+    """The detector's difference at each rising edge of cmp_clk, in percent of vdd (points of duty)."""
+    time = waves["time"]
+    strobes = crossings(time, column(waves, "cmp_clk"), vdd / 2, True)
+    if not len(strobes):
+        raise MeasureError("cmp_clk never rises, so the comparator took no decision")
+    return 100.0 * np.interp(strobes, time, column(waves, "det")) / vdd
+
+
 def cal_figures(waves, vdd):
     time, sw, load = waves["time"], column(waves, "sw"), column(waves, "load")
     en_at = first_rise(time, column(waves, "en"), vdd / 2, "en")
@@ -293,6 +303,11 @@ def cal_figures(waves, vdd):
         "err_share_of_step": abs(cross - 50.0) / step if step > 0 else float("nan"),
     }
     figures.update({f"i_{name}_ua": value for name, value in current_ua.items()})
+
+    # decisions: the smallest margin flips first under a change of tolerance
+    readings = strobe_readings(waves, vdd)
+    figures["decision_margin_pct"] = float(np.min(np.abs(readings)))
+    figures.update({f"strobe{number}_pct": value for number, value in enumerate(readings, 1)})
     return figures
 
 

@@ -50,15 +50,19 @@ rload load 0 50
 
 .save v(sw) v(sign) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)
 
-.options reltol=1e-3
+* Gear with reltol 1e-3 and a 20 ps limit (doc/accuracy.md). The trapezoidal
+* rule and larger limits scattered the duty from period to period by up to
+* 0.05%, which the largest step would pick up.
+.param tmax=20p
+.options method=gear reltol=1e-3
+.csparam tmax_s={tmax}
 .csparam trim_stop_s={trim_stop}
 .csparam carrier_hz={fc}
 
 .control
 let trim_stop = trim_stop_s
-* Against a 10 ps step limit and reltol 1e-4 this moved the spans, the step
-* and the code-0 duty by at most 0.04% of duty at slow_cold.
-tran 5p $&trim_stop 0 20p
+let tmax = tmax_s
+tran 5p $&trim_stop 0 $&tmax
 let carrier = 0*time + carrier_hz
 let sw = v(sw)
 set wr_singlescale

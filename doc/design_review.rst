@@ -12,8 +12,10 @@ reviewer. That reading added T1 to T7. With every row met at the five
 corners and four cells drawn, the whole project was read once more and its
 cal bench was run at conditions outside the CI rows, which added U1 to U7.
 The plan for the repairs and the work beyond the specification was then read
-by one more reviewer, which added V1 to V5. This table carries the findings
-whose repairs are built so far (U1, U2, U7 and V3).
+by one more reviewer, which added V1 to V5. The plan for the DAC's start and
+the cost of the sign-off was read once more, which added W1 to W8. This table
+carries the findings whose repairs are built so far (U1, U2, U7, V3, W1, W6,
+W7 and W8).
 
 The last column says which test or run covers the finding and whether it
 exists yet. Items that do not exist yet are listed in ``signoff/pending``.
@@ -298,3 +300,50 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        (sink) of a step, and the sign step's 0.45%. The ``dac_step_ratio``
        row in the CI run on commit fb2fd63: 1.010 to 1.066 over its 20
        samples, met.
+   * - W1
+     - The CI run on commit fb2fd63 took 99 minutes and 370 sampled
+       CPU-minutes of the 120 minutes a landing allows. Its last 50 minutes
+       held one planted fault whose 40 detector searches ran one after
+       another, and trim's 20 ps step limit, not its edges, set its 16 to 19
+       CPU-minutes a corner.
+     - high
+     - Faults aimed at rows of one run, step limits and tolerances from a
+       recorded accuracy study, trim windows settled to 0.02% and long only
+       where the data asked for it, and the own tests run beside the
+       sign-off. Aimed at 60 minutes and 250 CPU-minutes.
+     - The README's CPU table from the CI run on commit @@CI_COMMIT@@:
+       @@CI_WALL@@ minutes and @@CI_CPU@@ sampled CPU-minutes. @@CI_VERDICT@@
+   * - W6
+     - The CPU budgets did not add up over the later work, and CPU-minutes
+       alone do not hold the landing limit on fewer cores.
+     - medium
+     - The longest jobs first, the smallest core count that lands stated.
+     - signoff starts the runs in the order of the rows, and the locked file
+       puts the cal runs (the longest) first and trim third, after the 20
+       short chain runs. The own tests and the drawn cells' configurations
+       run beside it. The packing of the CI run on commit @@CI_COMMIT@@ is in
+       the README. @@PACKING@@
+   * - W7
+     - The divider-segment fault moved only the detector offset, whose
+       binding row runs 40 searches, and no short row existed for it.
+     - medium
+     - Project rows at one corner without mismatch: the detector's offset at
+       typ (``detector_offset_nominal``, at most 0.2% of duty) and the
+       buffer's start-up at typ (``buffer_startup_typ``).
+     - The faults ``long_divider_segment`` and ``long_feedback_resistor`` now
+       name those rows: exist. On copies with the patches applied the rows
+       read +1.13% (against -0.03% without) and 194 ns (design time). In the
+       CI run on commit @@CI_COMMIT@@ both were caught. ``swapped_comparator_inputs``
+       still names ``function_typ``, one cal run.
+   * - W8
+     - A pass rule on the SAR's final code would reject sound tolerances,
+       since a marginal decision flips under any change.
+     - low
+     - The accuracy study is judged on continuous figures (the duty at fixed
+       codes, the untrimmed duty, power, H2, the detector's reading at each
+       strobe), and cal prints each corner's smallest decision margin
+       (``decision_margin_pct``) and the reading at every strobe.
+     - ``doc/accuracy.md``: exists. At slow_cold and sf_hot no final code
+       moved between the settings, and the smallest margins were
+       @@MARGINS@@.
+

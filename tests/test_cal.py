@@ -316,3 +316,36 @@ def test_model_mc_yield_known_answers(tmp_path):
 def test_model_mc_refuses_identical_chains(tmp_path):
     with pytest.raises(blocks.BenchError):
         model_mc.figures(mc_folder(tmp_path, [0.05 * k for k in range(10)], [53.0] * 10), VDD)
+
+
+# DECK TEMPLATES
+
+def corner_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=1.08\n")
+    return header
+
+
+def test_decks_come_from_the_benches_by_default(tmp_path, monkeypatch):
+    monkeypatch.delenv("DPA_DECKS", raising=False)
+    deck = blocks.write_deck("benches/chain.sp", tmp_path / "run", corner_header(tmp_path), tmp_path / "cells.spice")
+    text = deck.read_text()
+    assert text.startswith("dpa untrimmed chain at code 0")
+    assert ".options method=trap reltol=1e-3 trtol=1" in text
+    assert text.rstrip().endswith(".end") and ".param vdd=1.08" in text.split(".control")[-1]
+
+
+def test_decks_come_from_another_folder_when_named(tmp_path, monkeypatch):
+    other = tmp_path / "old"
+    other.mkdir()
+    (other / "chain.sp").write_text("old chain\n.options method=gear reltol=1e-4\n.end\n")
+    monkeypatch.setenv("DPA_DECKS", str(other))
+    deck = blocks.write_deck("benches/chain.sp", tmp_path / "run", corner_header(tmp_path), tmp_path / "cells.spice")
+    text = deck.read_text()
+    assert text.startswith("old chain") and "method=gear" in text and "method=trap" not in text
+
+
+def test_a_missing_template_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("DPA_DECKS", str(tmp_path / "nowhere"))
+    with pytest.raises(OSError):
+        blocks.write_deck("benches/chain.sp", tmp_path / "run", corner_header(tmp_path), tmp_path / "cells.spice")

@@ -51,7 +51,8 @@ def code_record(codes, duty_of, window=30e-9, late_shift=None):
         inside = (time >= index * window) & (time < (index + 1) * window)
         sw[inside] = square(time[inside], duty_of(code))
         if late_shift and code in late_shift:
-            late = (time >= (index + 0.75) * window) & (time < (index + 1) * window)
+            # from the last measured period's fall on, whatever the window's phase
+            late = (time >= (index + 1) * window - 4.5e-9) & (time < (index + 1) * window)
             sw[late] = square(time[late], duty_of(code) + late_shift[code])
         for name, value in bits_for(code).items():
             bits[name][inside] = value
@@ -159,7 +160,11 @@ def test_trim_without_the_carrier_column_fails(tmp_path):
 
 # CAL
 
-def cal_record(untrimmed_pct, final_pct, done_at=400e-9, stop=560e-9, frequency=CARRIER_HZ, stated=None):
+STROBES = (100e-9, 200e-9, 300e-9)
+
+
+def cal_record(untrimmed_pct, final_pct, done_at=400e-9, stop=560e-9, frequency=CARRIER_HZ, stated=None,
+               readings=(1.0, -0.25, 0.05)):
     time = np.arange(0, stop, STEP)
     en = np.where(time > 10e-9, VDD, 0.0)
     done = np.where(time > done_at, VDD, 0.0)
@@ -176,6 +181,11 @@ def cal_record(untrimmed_pct, final_pct, done_at=400e-9, stop=560e-9, frequency=
             columns.setdefault(name, np.zeros_like(time))[codes == code] = value
     columns["i_out"] = np.full_like(time, -2e-3)
     columns["i_cal"] = np.full_like(time, -0.5e-3)
+    columns["cmp_clk"] = np.zeros_like(time)
+    columns["det"] = np.zeros_like(time)
+    for strobe, reading in zip(STROBES, readings):
+        columns["cmp_clk"][(time > strobe) & (time < strobe + 40e-9)] = VDD
+        columns["det"][(time > strobe - 50e-9) & (time < strobe + 50e-9)] = reading / 100 * VDD
     return columns
 
 
@@ -192,6 +202,29 @@ def test_cal_known_answer(tmp_path):
     assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert figures["ready_us"] == pytest.approx(0.39, abs=0.01)
     assert figures["final_code"] == -2.5
+
+
+@pytest.mark.parametrize("readings", [(1.0, -0.25, 0.05), (-0.05, 0.25, -1.0), (0.25, -0.05, 1.0)])
+def test_cal_strobe_readings_and_smallest_margin(readings, tmp_path):
+    waves = measure.read_waveforms(write(tmp_path / "cal.txt", cal_record(53.0, 50.3, readings=readings)))
+    figures = measure.cal_figures(waves, VDD)
+    assert [figures[f"strobe{number}_pct"] for number in (1, 2, 3)] == pytest.approx(readings, abs=1e-3)
+    assert figures["decision_margin_pct"] == pytest.approx(0.05, abs=1e-3)
+    assert "strobe4_pct" not in figures
+
+
+def test_cal_without_a_strobe_fails(tmp_path):
+    columns = cal_record(53.0, 50.3)
+    columns["cmp_clk"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError, match="cmp_clk"):
+        measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
+
+
+def test_cal_without_the_detector_column_fails(tmp_path):
+    columns = cal_record(53.0, 50.3)
+    del columns["det"]
+    with pytest.raises(measure.MeasureError, match="det"):
+        measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
 
 
 def test_cal_at_the_top_of_the_band(tmp_path):

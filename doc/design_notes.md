@@ -264,3 +264,32 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Seen in single cal runs with the new DAC (design time): the calibration supply carries 49.9 uA at typ (60 uW at 1.2 V, against the plan's cap of 50 uW) and 48.2 to 51.4 uA at the 1.08 V corners (52 to 56 uW, cap 40 uW) and 52.5 uA at fast_hot (69 uW). The CI run on commit d5192c8, with the old DAC, read 38 uA at typ.
 - Cause: both unit arrays run whenever en is high, so the sink array's 15.75 uA and its share of the reference flow even while the code sources current.
 - Effect: efficiency fell by about 0.2 points (39.8% at typ, 38.1% at fast_hot), far inside its row. The budget line is not met and is not a row.
+
+## Larger steps and other integration rules scattered the trim's duty
+
+- Seen in the accuracy study's screening (design time, scratch copies of the chain and trim decks at slow_cold, `/usr/bin/time` on single `signoff sim` runs). The trim bench at trapezoidal integration with trtol 1 and a 30 ps limit read a largest step of 0.626% against 0.532% with gear at 20 ps, over uniform 80 ns windows. The duty of single carrier periods scattered by up to 0.045% (standard deviation over the last six periods of a window) in about half the windows, against at most 0.009% with gear at 20 ps and 0.001% at 10 ps.
+- Also tried on a sweep of eleven codes with 80 ns windows: gear at 25 ps (scatter up to 0.028%), gear with reltol 5e-4 at 40 ps (0.07%), gear of order 3 and 4 at 30 to 60 ps (0.04 to 0.18%), trapezoidal at 20 ps with trtol 7 (settling times read 55 to 64 ns where gear read 17 to 31 ns), and gear with trtol 1 at 30 ps, which was accurate but took more time points than gear at 20 ps.
+- Cause: once a step limit binds, every period is cut at a different phase, and the rules with less damping carry that error from period to period. The largest step is the greatest of 62 differences, so it picks up the scatter.
+- Kept: gear with reltol 1e-3 and a 20 ps limit in trim and in the model's stepped chain. The chain bench, which averages twelve periods, moved to the trapezoidal rule (see `doc/accuracy.md`).
+
+## The detector search's reading moved with gear's tolerance
+
+- Seen in the accuracy study (design time, the detector bench at slow_cold, single runs side by side): the reading of det_p - det_n at the first strobe, at 50% duty, was 0.033% at gear with reltol 1e-4 (the old setting) and 0.035% at half its step limit, but 0.071% at reltol 2e-4, 0.081% at 3e-4, 0.120% at 5e-4, and 0.057% and 0.059% at reltol 1e-5 and 3e-5. The trapezoidal rule with trtol 1 read 0.056% at reltol 1e-3, 0.056% at 1e-4 and 0.056% at 1e-5.
+- Cause: the sw source's edges put four breakpoints in every carrier period, and they, not the step limit, set the time points. Halving the limit therefore tells nothing about the error here, and gear at reltol 1e-4 sits about 0.024% from the converged reading.
+- Fix: the trapezoidal rule with trtol 1 at reltol 1e-3, within 0.002% of the converged reading and about three quarters of gear's CPU time (77.9 against 57.1 CPU-seconds in one pair run side by side).
+- Tried and dropped: a strobe at 60 ns instead of 85 ns read 0.07 to 0.10% high (the filters settle from en together, and their difference is not settled that early), and filters started at the ideal average through a source that holds sw there for the operating point settled with a 22 ns tail from 0.5% off, slower than from en.
+
+## The plan's trim windows did not shrink
+
+- Seen in uniform 80 ns windows at slow_cold and sf_hot (gear at 20 ps, design time): after a step in b0 or b1 the duty stays within 0.02% of its end value from 16 to 25 ns on, after a carry into b2 from at most 26 ns, into b3 or b4 from at most 28 ns, and across the sign from 34 ns. Code 0 from the start settles by 26 ns.
+- Cause: the buffer's bias loop settles with a time constant near 6 ns at these corners, so a step of half a percent needs about 3.2 time constants to come within 0.02%. The carries add the chain's recovery from the drains' charge, as in the note on the 40 ns windows.
+- Effect: windows long only at the carries gain little. The schedule in `benches/trim_codes.py` (27, 28, 30, 35 and 38 ns of settling, then 10 ns measured) takes 2.37 us against 2.56 us before, and trim's CPU time falls by about 7%, far from the 9 CPU-minutes aimed at.
+
+## Faults aimed at rows of one run
+
+- The divider fault named detector_offset, whose 40 searches ran one after another in the fault phase (about 48 CPU-minutes in the CI run on commit fb2fd63). It now names the project row `detector_offset_nominal`, the detector's offset at typ without mismatch (at most 0.2% of duty). On a copy with the patch applied, at typ (design time, `signoff sim`), the row read +1.13% against -0.03% without the fault.
+- The feedback-resistor fault named buffer_startup at five corners. It now names `buffer_startup_typ`. On a copy with the patch applied, the start-up at typ read 194 ns against the row's 100 ns.
+
+## KLU did not speed up the benches
+
+- A chain run at typ on an earlier tree took the same CPU time with `klu` in the options as with the default solver (59 CPU-seconds against 56 to 64, with the same figures), so it was not pursued and not rerun for the accuracy study. The device models, not the matrix solve, set the cost: PSP and the rppd resistors are compiled OSDI models, and every transient point evaluates about 210 of them in trim and about 300 in cal.
