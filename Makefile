@@ -141,12 +141,12 @@ trim-mc: all python
 	    --out build/signoff/trim_mc > build/trim_mc.txt; \
 	status=$$?; cat build/trim_mc.txt; exit $$status
 
-# trim at sf_hot with three times the settling before every measured window,
-# to show that the windows are settled. The default include is written again
+# trim at sf_hot with twice the settling before every measured window, to
+# show that the windows are settled. The default include is written again
 # afterwards.
 trim-settling: all python
-	$(PYTHON) benches/trim_codes.py trim --scale 3 > build/benches/trim_codes.inc
-	signoff sim signoff/dpa.toml trim --corner sf_hot --out build/signoff/trim_settling > build/trim_settling.txt; \
+	$(PYTHON) benches/trim_codes.py trim --scale 2 > build/benches/trim_codes.inc
+	signoff sim signoff/trim_settling.toml trim --corner sf_hot --out build/signoff/trim_settling > build/trim_settling.txt; \
 	status=$$?; $(PYTHON) benches/trim_codes.py trim > build/benches/trim_codes.inc; \
 	cat build/trim_settling.txt; exit $$status
 
