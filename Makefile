@@ -89,19 +89,25 @@ cal: netlists layouts logic benches python
 	signoff sim signoff/dpa.toml cal --corner typ
 
 # Own tests and the whole sign-off of every configuration; the open items are
-# printed either way. The own tests and the drawn cells' configurations are
-# short and single-threaded, so they run beside the long one and print after
-# it.
-CELL_CONFIGS := $(wildcard signoff/dpa_*.toml)
+# printed either way. The own tests and the detector's configuration (its DRC
+# and three settling runs take about a quarter of an hour) run beside the long
+# configuration from the start. Its planted faults come last and leave most
+# cores idle for their longest run, so the other drawn cells' configurations
+# start once its fault folder appears (or once it has ended). Each drawn cell's
+# configuration runs on one core and prints after the long one.
+CELL_CONFIGS  := $(wildcard signoff/dpa_*.toml)
+EARLY_CONFIGS := signoff/dpa_detector.toml
 
 test: netlists layouts logic benches python
-	@mkdir -p build/cells; status=0; \
+	@mkdir -p build/cells; status=0; rm -rf build/signoff/dpa/faults; \
+	cell() { name=$$(basename $$1 .toml); signoff run $$1 -j 1 > build/cells/$$name.log 2>&1; echo $$? > build/cells/$$name.status; }; \
 	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
-	for config in $(CELL_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config -j 1 > build/cells/$$name.log 2>&1; echo $$? > build/cells/$$name.status ) & \
-	done; \
-	echo "== signoff run signoff/dpa.toml"; signoff run signoff/dpa.toml -j $$(nproc) || status=1; \
+	for config in $(EARLY_CONFIGS); do cell $$config & done; \
+	signoff run signoff/dpa.toml -j $$(nproc) > build/dpa.log 2>&1 & main=$$!; \
+	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/dpa/faults ]; do sleep 10; done; \
+	for config in $(filter-out $(EARLY_CONFIGS),$(CELL_CONFIGS)); do cell $$config & done; \
+	wait $$main || status=1; \
+	echo "== signoff run signoff/dpa.toml"; cat build/dpa.log; \
 	wait; \
 	for config in $(CELL_CONFIGS); do \
 	    name=$$(basename $$config .toml); \

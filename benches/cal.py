@@ -10,7 +10,10 @@ def cal_bench(folder, header, netlist, vdd):
     decks = [blocks.write_deck("benches/cal.sp", folder, header, netlist),
              blocks.write_deck("benches/cal_steps.sp", folder / "steps", header, netlist),
              blocks.write_deck("benches/detector.sp", folder / "detector", header, netlist)]
-    blocks.run_decks(decks)
+    # The transient on one core and the two block runs after each other on a
+    # second: five cal runs with three decks each slowed every simulation that
+    # shared the machine, and the transient alone sets the run's length.
+    blocks.run_decks(decks, parallel=2)
     return figures(folder, vdd)
 
 

@@ -87,7 +87,7 @@ make cal
 make test
 ```
 
-`make cal` prints every figure of the cal bench at typ: the block runs that feed the model, the calibration transient, and the model's final code and trimmed duty beside the transistors'. `make test` is what CI runs, after `.ci/run` has installed make and patch. More targets are recorded outside CI: `make loop` (cal with eight mismatch samples at slow_cold, sf_hot and fs_hot, and with en dropped during the magnitude bits, recorded in `doc/loop_runs.md`), `make trim-mc` (trim with eight mismatch samples at sf_hot and slow_cold) and `make trim-settling` (trim at sf_hot with 80 ns code windows), both recorded in `doc/trim_runs.md`, `make crossed` (the shortest bench of each block at the crossed corners, recorded in `doc/crossed_corners.md`), `make band` (cal at typ and sf_hot with the carrier at 402 and 405 MHz, drawn in `doc/datasheet.md`), `make datasheet-plots` (the datasheet's plots from a named run), `make logic-bench` and `make flow` (the logic testbench and the routed logic, which CI also runs) and `make layout-plots` (the pictures in `doc/layout.md`, with the Python that has the klayout module). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make cal` prints every figure of the cal bench at typ: the block runs that feed the model, the calibration transient, and the model's final code and trimmed duty beside the transistors'. `make test` is what CI runs, after `.ci/run` has installed make and patch. It runs the own tests and the drawn cells' configurations beside `signoff run signoff/dpa.toml`, and prints their output after it. More targets are recorded outside CI: `make loop` (cal with eight mismatch samples at slow_cold, sf_hot and fs_hot, and with en dropped during the magnitude bits, recorded in `doc/loop_runs.md`), `make trim-mc` (trim with eight mismatch samples at sf_hot and slow_cold) and `make trim-settling` (trim at sf_hot with twice the settling in every code window), both recorded in `doc/trim_runs.md`, `make accuracy` (trim, cal, chain and the detector search at slow_cold and sf_hot with their own, the earlier and finer integration settings, recorded in `doc/accuracy.md`), `make crossed` (the shortest bench of each block at the crossed corners, recorded in `doc/crossed_corners.md`), `make band` (cal at typ and sf_hot with the carrier at 402 and 405 MHz, drawn in `doc/datasheet.md`), `make datasheet-plots` (the datasheet's plots from a named run), `make logic-bench` and `make flow` (the logic testbench and the routed logic, which CI also runs) and `make layout-plots` (the pictures in `doc/layout.md`, with the Python that has the klayout module). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -115,10 +115,10 @@ make test
 | model/ | dpa_model.sv, the real-number model of the loop, and the runner that the cal and model_mc benches call |
 | tb/ | the logic testbench, the reset test and the script that runs them in Icarus and Verilator |
 | flow/ | the OpenROAD flow of dpa_sar: configuration, constraints and its script |
-| benches/ | ngspice decks (cal, the model's stepped chain, trim, chain, detector, stability, startup, the DAC's currents, and one for each drawn cell), measure.py, dac_steps.py, the cal and model_mc command benches with blocks.py, trim_codes.py |
-| signoff/ | dpa.toml with the locked dpa.limits.toml, one configuration for each drawn cell, loop.toml, trim_mc.toml and crossed.toml for the recorded runs, pending |
+| benches/ | ngspice decks (cal, the model's stepped chain, trim, chain, detector, stability, startup, the DAC's currents, and one for each drawn cell), measure.py, dac_steps.py, the cal and model_mc command benches with blocks.py, trim_codes.py, accuracy.sh (one run of the accuracy study) |
+| signoff/ | dpa.toml with the locked dpa.limits.toml, one configuration for each drawn cell, loop.toml, trim_mc.toml, trim_settling.toml, crossed.toml and accuracy.toml for the recorded runs, pending |
 | tests/ | tests of the measurement, bench and datasheet scripts, their cases, planted faults |
-| doc/ | datasheet.md, design_review.rst, design_notes.md, layout.md, loop_runs.md, trim_runs.md, crossed_corners.md, the plot and table scripts, plots |
+| doc/ | datasheet.md, design_review.rst, design_notes.md, layout.md, accuracy.md, loop_runs.md, trim_runs.md, crossed_corners.md, the plot and table scripts, plots |
 
 ## CPU time
 

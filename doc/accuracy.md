@@ -2,7 +2,7 @@
 
 The benches that cost most CPU time in CI (trim, cal with its block runs, chain and the detector search) were run at slow_cold and sf_hot with three settings each, and their continuous figures were compared. The settings are those of the decks now (new), those of commit fb2fd63 restored in copies of the decks (old), and the old settings with half the old step limit (half). The detector search also ran with gear at reltol 1e-5 (tight), because there the edges of its source, not the step limit, set the time points. Every run is a nominal run at the corner, schematic buffer and DAC with the four drawn cells extracted, through `signoff sim` with the study's own configuration (`signoff/accuracy.toml`). `make accuracy` runs all of it with `benches/accuracy.sh`, one run at a time a core.
 
-The figures below were copied from the runs' logs. They were run on the working tree that became commit @@STUDY_COMMIT@@, whose decks differ from what ran only in comments, except that the detector search then took eight halvings from +-2.56% (the reading at 50% duty, the first trial, is the same either way) and the new detector runs were repeated with the seven halvings now in the deck. CPU times are `/usr/bin/time` of each whole `signoff sim` call, about 8 s of which is signoff's own netlisting, on a machine shared with 5 to 12 other simulations. Runs that shared the machine at different loads differ by up to about 30% for the same work, so the CPU figures compare settings only roughly.
+The figures below were copied from the runs' logs. They were run on the working tree that became commit 2a5fe78, whose decks differ from what ran only in comments, except that the detector search then took eight halvings from +-2.56% (the reading at 50% duty, the first trial, is the same either way) and the new detector runs were repeated with the seven halvings now in the deck. CPU times are `/usr/bin/time` of each whole `signoff sim` call, about 8 s of which is signoff's own netlisting, on a machine shared with 5 to 12 other simulations. Runs that shared the machine at different loads differ by up to about 30% for the same work, so the CPU figures compare settings only roughly.
 
 | Bench | Old | New |
 |---|---|---|
@@ -20,9 +20,20 @@ trim keeps its old integration settings. The trapezoidal rule, larger limits, hi
 
 | Figure | Corner | half (10 ps) | new (20 ps) | new - half |
 |---|---|---|---|---|
-@@TRIM_ROWS@@
+| span up (%) | slow_cold | 15.390 | 15.388 | -0.002 |
+| span down (%) | slow_cold | 14.258 | 14.272 | +0.014 |
+| largest step (%) | slow_cold | 0.505 | 0.512 | +0.007 |
+| largest change of any step (%) | slow_cold | | | 0.020 |
+| duty at code 0 (%) | slow_cold | 54.044 | 54.078 | +0.034 |
+| duty at a fixed code, mean and largest change over the 63 codes (%) | slow_cold | | | +0.033, 0.044 |
+| span up (%) | sf_hot | 13.890 | 13.895 | +0.005 |
+| span down (%) | sf_hot | 13.400 | 13.420 | +0.020 |
+| largest step (%) | sf_hot | 0.452 | 0.460 | +0.008 |
+| largest change of any step (%) | sf_hot | | | 0.014 |
+| duty at code 0 (%) | sf_hot | 52.087 | 52.125 | +0.038 |
+| duty at a fixed code, mean and largest change over the 63 codes (%) | sf_hot | | | +0.034, 0.044 |
 
-CPU time: @@TRIM_CPU@@.
+Every figure that a trim row judges lies within 0.02 points of half. The duty at a fixed code lies 0.03 to 0.04 points above half at every code alike, which is the 20 ps limit's own error and cancels in the spans and steps. trim keeps the settings of commit fb2fd63, so against that commit it moves nothing. Halving the limit for the absolute duty would double trim's CPU time. CPU time: half 1623 and 1710 s, new 831 and 890 s (slow_cold, sf_hot).
 
 ## Trim windows
 
@@ -44,11 +55,28 @@ The windows now settle for 27, 28, 30 and 38 ns after these four kinds of change
 
 | Figure | Corner | half (12.5 ps) | old (25 ps) | new | old - half | new - half |
 |---|---|---|---|---|---|---|
-@@CAL_ROWS@@
+| trimmed duty (%) | slow_cold | 49.903 | 49.903 | 49.903 | -0.001 | -0.001 |
+| untrimmed duty (%) | slow_cold | 54.060 | 54.079 | 54.079 | +0.020 | +0.020 |
+| output power (dBm) | slow_cold | -1.281 | -1.287 | -1.287 | -0.006 | -0.006 |
+| H2 (dBc) | slow_cold | -30.23 | -30.26 | -30.26 | -0.03 | -0.03 |
+| untrimmed H2 (dBc) | slow_cold | -23.62 | -23.62 | -23.62 | -0.01 | -0.01 |
+| efficiency (%) | slow_cold | 41.94 | 41.93 | 41.93 | -0.01 | -0.01 |
+| strobe readings, largest change over six (points) | slow_cold | | | | 0.015 | 0.015 |
+| detector block's offset (%) | slow_cold | -0.05 | -0.07 | -0.07 | | |
+| final code | slow_cold | -8.5 | -8.5 | -8.5 | | |
+| trimmed duty (%) | sf_hot | 50.039 | 50.023 | 50.023 | -0.016 | -0.016 |
+| untrimmed duty (%) | sf_hot | 52.101 | 52.086 | 52.086 | -0.016 | -0.016 |
+| output power (dBm) | sf_hot | -1.058 | -1.064 | -1.064 | -0.006 | -0.006 |
+| H2 (dBc) | sf_hot | -38.33 | -38.31 | -38.31 | +0.02 | +0.02 |
+| untrimmed H2 (dBc) | sf_hot | -29.48 | -29.55 | -29.55 | -0.07 | -0.07 |
+| efficiency (%) | sf_hot | 39.31 | 39.33 | 39.33 | +0.03 | +0.03 |
+| strobe readings, largest change over six (points) | sf_hot | | | | 0.021 | 0.021 |
+| detector block's offset (%) | sf_hot | -0.07 | -0.05 | -0.03 | | |
+| final code | sf_hot | -4.5 | -4.5 | -4.5 | | |
 
-The transient is the same in old and new, so its figures agree exactly; new differs in its block runs alone. The trapezoidal rule with trtol 1 at 30 ps was tried on the transient and dropped: it moved the trimmed duty by 0.099 points and the third strobe's reading by 0.089 points from half at slow_cold. @@CAL_MARGIN@@
+The transient is the same in old and new, so its figures agree exactly; new differs in its block runs alone. The trapezoidal rule with trtol 1 at 30 ps was tried on the transient and dropped: it moved the trimmed duty by 0.099 points and the third strobe's reading by 0.089 points from half at slow_cold. The transient's settings stay as they were: they hold every figure within 0.02 points and 0.1 dB of half, apart from the strobe readings at sf_hot, which sit 0.017 to 0.021 points below half all alike. The stepped chain of the old and half runs swept a provisional schedule of the working tree of the time (680 ns, code 0 held 80 ns), and the new one the schedule now (493 ns), so its duties are not compared here. Its settings are trim's, whose comparison above applies. The model's inputs moved with it, and at slow_cold the model now ends on -7.5 against the transistors' -8.5 (model_gap 0.52 points, model_code 1), where the last decision has a margin of 0.067 points. At sf_hot the model ends on the transistors' code.
 
-CPU time (the whole cal bench with its block runs and the model): @@CAL_CPU@@.
+CPU time (the whole cal bench with its block runs and the model): half 1480 and 1519 s, old 1187 and 1157 s, new 1195 and 1176 s (slow_cold, sf_hot). The block runs cost about the same in all three, since the new stepped chain's finer limit takes about as many time points over its 493 ns as the old one over 680 ns.
 
 ## chain
 
@@ -74,4 +102,4 @@ With gear the reading moved with the tolerance (0.033% at reltol 1e-4, 0.071% at
 
 ## Decisions
 
-No final code of cal moved between half, old and new. The detector searches' flip points differ by one halving (0.02 or 0.025 points) between settings, which is their resolution. The smallest decision margin of each cal run, the strobe reading nearest zero, was @@MARGINS@@. A change of tolerance that moves a reading by about 0.02 points can flip a decision that close, so the final code, and with it the model's agreement, can move by one code under any change of settings. That is why the study is judged on the readings and not on the final code.
+No final code of cal moved between half, old and new. The detector searches' flip points differ by one halving (0.02 or 0.025 points) between settings, which is their resolution. The smallest decision margin of each cal run, the strobe reading nearest zero, was 0.072 (half), 0.067 (old and new) points at slow_cold and 0.035 (half), 0.017 (old and new) points at sf_hot, each at the sixth strobe (b0). A change of tolerance that moves a reading by about 0.02 points can flip a decision that close, so the final code, and with it the model's agreement, can move by one code under any change of settings. That is why the study is judged on the readings and not on the final code.

@@ -33,13 +33,8 @@ These runs check the trim bench beyond its CI rows. Both use `benches/trim.sp`, 
 
 ## Window length
 
-`make trim-settling` runs the same bench at sf_hot with every code window twice as long (80 ns, code 0 for 80 ns and the first sink code for 160 ns). It ran on the working tree that became commit e8134e5 (the same deck and DAC), and is compared with a 40 ns run of the same tree at the same corner (`signoff sim signoff/dpa.toml trim --corner sf_hot`, design time).
+Each code is held until its duty is within 0.02% of its end value, then measured over the last 10 ns of its window (about four carrier periods). The settling times come from trim runs with uniform 80 ns windows at slow_cold and sf_hot (design time, the working tree that became commit 2a5fe78, gear at 20 ps), read on means over three periods against the mean of the last eight periods of each window. They are in `doc/accuracy.md`. The schedule of `benches/trim_codes.py` holds code 0 for 40 ns and settles 27 ns after a change in b0 or b1, 28 ns after a carry into b2, 30 ns after a carry into b3 or b4 and 38 ns across the sign, so the sweep takes 2.37 us.
 
-| Window | Largest step (%) | Span up (%) | Span down (%) | Drift within a window, largest (%) |
-|---|---|---|---|---|
-| 40 ns | 0.473 | 13.89 | 13.42 | 0.048 |
-| 80 ns | 0.460 | 13.95 | 13.43 | 0.005 |
+`make trim-settling` (`signoff/trim_settling.toml`) runs the same bench at sf_hot with twice the settling and compares with the CI figures. @@SETTLING_TABLE@@
 
-- The 40 ns windows still settle after the major carries (+-16, +-8, +-24), where many unit drains move between a dump rail and the bus and their charge is drawn from inj. Elsewhere the drift stays at or below 0.022%.
-- Code by code, the duties of the two runs differ by at most 0.053% (code +31) and the steps by at most 0.026% (+15 to +16). The 40 ns figure for the largest step reads 0.013% high, so the CI row errs on the safe side.
-- The plan asks for 0.02% of settling before a window is measured, which the 40 ns windows do not give at the carries. Doubling every window would double trim's CPU time, so the item stays listed in `signoff/pending`.
+The mismatch runs above used the earlier 40 ns windows, which still settled after the major carries and read the largest step up to 0.013% high.
