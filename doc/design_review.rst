@@ -311,8 +311,8 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        recorded accuracy study, trim windows settled to 0.02% and long only
        where the data asked for it, and the own tests run beside the
        sign-off. Aimed at 60 minutes and 250 CPU-minutes.
-     - The README's CPU table from the CI run on commit @@CI_COMMIT@@:
-       @@CI_WALL@@ minutes and @@CI_CPU@@ sampled CPU-minutes. @@CI_VERDICT@@
+     - The README's CPU table from the CI run on commit a18d72e:
+       55.1 minutes and 299.1 sampled CPU-minutes. Every configuration ended SIGNOFF PASS. The wall time is met, and the CPU time is not; it stays in ``signoff/pending`` with the figures of each bench.
    * - W6
      - The CPU budgets did not add up over the later work, and CPU-minutes
        alone do not hold the landing limit on fewer cores.
@@ -320,9 +320,14 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The longest jobs first, the smallest core count that lands stated.
      - signoff starts the runs in the order of the rows, and the locked file
        puts the cal runs (the longest) first and trim third, after the 20
-       short chain runs. The own tests and the drawn cells' configurations
-       run beside it. The packing of the CI run on commit @@CI_COMMIT@@ is in
-       the README. @@PACKING@@
+       short chain runs. cal runs its transient on one core and its two block
+       runs in turn on a second, so five cal runs no longer crowd the cores.
+       The own tests and the detector's configuration run beside the long
+       configuration from the start, and the three short drawn-cell
+       configurations start when its planted faults do, whose longest run
+       (one cal) otherwise leaves the other cores idle. The CI run on commit
+       a078433, before these two changes, took 61.6 minutes with its last 17
+       held by that cal run alone. The CI run on commit a18d72e took 55.1 minutes: the specification's checks ended at 38.3 minutes and its planted faults took 16.5 more, with the three short configurations inside that time. At a packing of 0.75 its 299 CPU-minutes take about 100 minutes on 4 cores, which lands, and about 200 on 2, which does not.
    * - W7
      - The divider-segment fault moved only the detector offset, whose
        binding row runs 40 searches, and no short row existed for it.
@@ -333,7 +338,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - The faults ``long_divider_segment`` and ``long_feedback_resistor`` now
        name those rows: exist. On copies with the patches applied the rows
        read +1.13% (against -0.03% without) and 194 ns (design time). In the
-       CI run on commit @@CI_COMMIT@@ both were caught. ``swapped_comparator_inputs``
+       CI run on commit a18d72e both were caught. ``swapped_comparator_inputs``
        still names ``function_typ``, one cal run.
    * - W8
      - A pass rule on the SAR's final code would reject sound tolerances,
@@ -344,6 +349,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        strobe), and cal prints each corner's smallest decision margin
        (``decision_margin_pct``) and the reading at every strobe.
      - ``doc/accuracy.md``: exists. At slow_cold and sf_hot no final code
-       moved between the settings, and the smallest margins were
-       @@MARGINS@@.
+       moved between the settings. The smallest margins, both at the last
+       strobe, were 0.067 points at slow_cold and 0.017 at sf_hot with the
+       settings kept, and 0.072 and 0.035 at half the step limit.
 

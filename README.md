@@ -16,7 +16,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit fb2fd63 with an empty HOME, on 2026-12-20. It ended SIGNOFF PASS on all five configurations, with 5 of 5 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`, and pytest passed 97 tests. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last three rows are the project's own (`signoff/dpa.toml`).
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit a18d72e with an empty HOME, on 2026-12-21. It ended SIGNOFF PASS on all five configurations, with 5 of 5 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`, and pytest passed 132 tests. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last five rows are the project's own (`signoff/dpa.toml`); the last two are one run each at typ, at which two planted faults are aimed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -30,14 +30,14 @@ The driver, the output stage, the detector and the comparator are drawn in Magic
 | Total supply power after trim | at most 7.5 | 2.5819 | mW | typ | 2.5819 | 2.5819 | met on the schematic | mixed |
 | Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1758 | % | typ | 1.3706 | 5.0857 | measured on the schematic (stretch) | mixed |
 | Untrimmed second harmonic at code 0 | no limit | -26.403 | dBc | typ | -33.922 | -22.382 | measured on the schematic (stretch) | mixed |
-| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.194 | % | typ sample 1 | 2.871 | 3.5831 | measured on the schematic (stretch) | mixed |
-| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.7819 | % | fast_hot | 9.7819 | 15.387 | met on the schematic | mixed |
-| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.5661 | % | fast_hot | 9.5661 | 14.273 | met on the schematic | mixed |
-| Largest duty change between adjacent trim codes | at most 0.6 | 0.5315 | % | slow_cold | 0.34441 | 0.5315 | met on the schematic | mixed |
-| Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | -0.61 | % | typ temp=85 vdd=1.08 sample 13 | -0.61 | 0.41 | met on the schematic | extracted |
+| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.1717 | % | typ sample 1 | 2.8385 | 3.567 | measured on the schematic (stretch) | mixed |
+| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.7705 | % | fast_hot | 9.7705 | 15.388 | met on the schematic | mixed |
+| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.5686 | % | fast_hot | 9.5686 | 14.272 | met on the schematic | mixed |
+| Largest duty change between adjacent trim codes | at most 0.6 | 0.51232 | % | slow_cold | 0.34991 | 0.51232 | met on the schematic | mixed |
+| Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | -0.6125 | % | typ temp=85 vdd=1.08 sample 13 | -0.6125 | 0.3875 | met on the schematic | extracted |
 | Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.696 | deg | typ | 84.696 | 93.821 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
 | From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.069 | ns | sf_hot | 17.699 | 30.069 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
-| Trimmed duty, model against transistors, in percentage points | at most 0.7 | 0.32671 | % | sf_hot | 0.05219 | 0.32671 | met on the schematic | model against mixed |
+| Trimmed duty, model against transistors, in percentage points | at most 0.7 | 0.52184 | % | slow_cold | 0.04009 | 0.52184 | met on the schematic | model against mixed |
 | Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 | 100 | % | slow_cold | 100 | 100 | met on the schematic (stretch) | model, fed by extracted and schematic block runs |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
@@ -45,8 +45,10 @@ The driver, the output stage, the detector and the comparator are drawn in Magic
 | Worst hold slack of the routed trim logic, slow and fast corners | at least 0 | 0.119 | ns | typ | 0.119 | 0.119 | met | routed netlist |
 | Router violations of the routed trim logic | at most 0 | 0 |  | typ | 0 | 0 | met | routed netlist |
 | Largest adjacent-code step of the DAC's output current over its mean step, codes -31 to +31, every mismatch sample | at most 1.25 | 1.0657 |  | typ sample 4 | 1.0103 | 1.0657 | met on the schematic | schematic (DAC alone) |
-| Final code, model against transistors | at most 1 | 1 | codes | sf_hot | 0 | 1 | met on the schematic | model against mixed |
-| Model's duty law at the transistors' final code against their trimmed duty, in percentage points | at most 0.25 | 0.18077 | % | fs_hot | 0.05219 | 0.18077 | met on the schematic | model against mixed |
+| Final code, model against transistors | at most 1 | 1 | codes | slow_cold | 0 | 1 | met on the schematic | model against mixed |
+| Model's duty law at the transistors' final code against their trimmed duty, in percentage points | at most 0.25 | 0.12017 | % | fs_hot | 0.04009 | 0.12017 | met on the schematic | model against mixed |
+| Detector offset referred to duty without mismatch, the share of the 0.8% design target left beside the worst mismatch sample (0.61% in the CI run on fb2fd63) | at least -0.2, at most 0.2 | -0.0125 | % | typ | -0.0125 | -0.0125 | met on the schematic | extracted |
+| From enable until the input buffer's bias is within 1 mV of its final value, typical corner | at most 100 | 22.639 | ns | typ | 22.639 | 22.639 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
 
 The drawn cells' own configurations, from the same run, each at typ, slow_cold and fast_hot on the extracted layout, DRC clean in the kit's KLayout deck and matched by LVS:
 
@@ -61,18 +63,20 @@ Figures of the cal bench (transistors, with the model beside them) and the trim 
 
 | Corner | Duty error after trim (%) | Untrimmed (%) | Final code | Model code | Model gap (points) | Law error (points) | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Span up (%) | Span down (%) | Largest step (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.35 | 3.18 | -7.5 | -7.5 | 0.07 | 0.07 | 0.13 | 39.9 | -37.9 | -26.4 | 0.988 | 2.58 | 11.6 | 11.3 | 0.440 |
-| slow_cold | 0.10 | 4.08 | -8.5 | -8.5 | 0.11 | 0.11 | -1.29 | 41.9 | -30.3 | -23.6 | 0.994 | 1.77 | 15.4 | 14.3 | 0.532 |
-| fast_hot | 0.06 | 1.37 | -4.5 | -4.5 | 0.05 | 0.05 | 1.22 | 38.1 | -49.4 | -33.9 | 0.986 | 3.47 | 9.8 | 9.6 | 0.344 |
-| sf_hot | 0.02 | 2.09 | -4.5 | -5.5 | 0.33 | 0.12 | -1.06 | 39.3 | -38.3 | -29.6 | 0.994 | 1.99 | 13.9 | 13.4 | 0.473 |
-| fs_hot | 0.21 | 5.09 | -10.5 | -10.5 | 0.18 | 0.18 | -1.15 | 39.1 | -33.1 | -22.4 | 0.993 | 1.96 | 14.4 | 13.7 | 0.492 |
+| typ | 0.35 | 3.18 | -7.5 | -7.5 | 0.10 | 0.10 | 0.13 | 39.9 | -37.9 | -26.4 | 0.988 | 2.58 | 11.6 | 11.3 | 0.445 |
+| slow_cold | 0.10 | 4.08 | -8.5 | -7.5 | 0.52 | 0.05 | -1.29 | 41.9 | -30.3 | -23.6 | 0.994 | 1.77 | 15.4 | 14.3 | 0.512 |
+| fast_hot | 0.06 | 1.37 | -4.5 | -4.5 | 0.04 | 0.04 | 1.22 | 38.1 | -49.4 | -33.9 | 0.986 | 3.47 | 9.8 | 9.6 | 0.350 |
+| sf_hot | 0.02 | 2.09 | -4.5 | -4.5 | 0.08 | 0.08 | -1.06 | 39.3 | -38.3 | -29.6 | 0.994 | 1.99 | 13.9 | 13.4 | 0.460 |
+| fs_hot | 0.21 | 5.09 | -10.5 | -10.5 | 0.12 | 0.12 | -1.15 | 39.1 | -33.1 | -22.4 | 0.993 | 1.96 | 14.4 | 13.7 | 0.477 |
 
-- Every row of the specification is met at the five corners. The largest nominal trim step is 0.532% (slow_cold) and the smallest span 9.57% (down, fast_hot).
-- The model ends on the transistors' code at four corners and one code away at sf_hot (the `model_code` row allows one). Its duty law at the transistors' final code lies within 0.05 to 0.18 points of their trimmed duty (`model_law`, at most 0.25).
+- Every row of the specification is met at the five corners. The largest nominal trim step is 0.512% (slow_cold) and the smallest span 9.57% (down, fast_hot).
+- Against the CI run on commit fb2fd63, every figure of the cal transient is the same, since its deck and settings are. trim's settled windows moved the largest step from 0.532% to 0.512% (the 40 ns windows read it high) and the spans by at most 0.011%. The chain's trapezoidal rule moved the untrimmed duty of the mismatch set by 0.016 to 0.032 points (2.84% to 3.57% against 2.87% to 3.58%), towards the finer reference of the accuracy study at slow_cold and sf_hot (`doc/accuracy.md`, not run at typ). The detector offset of the mismatch set lies between -0.6125% and +0.3875% (before -0.61% and +0.41%), read now in halvings of 0.025% rather than 0.02%.
+- The model ends on the transistors' code at four corners and one code away at slow_cold (the `model_code` row allows one), where it was on it before. Its inputs from the stepped chain moved with the settled windows and the 20 ps limit, and the transistors' last decision at slow_cold has a margin of 0.067 points, so the model's last decision came out the other way there (`model_agreement` 0.52 points of its 0.7). At sf_hot the model now ends on the transistors' code. The duty law at the transistors' final code lies within 0.04 to 0.12 points of their trimmed duty (`model_law`, at most 0.25).
 - The DAC mismatch bench gives a largest adjacent step of 1.010 to 1.066 times the mean step over its 20 samples at typ.
-- Over 20 mismatch samples at typ the untrimmed duty error lies between 2.87% and 3.58%, and over 40 samples at 1.08 V, -20 C and 85 C the detector offset lies between -0.61% and +0.41%.
 - The routed trim logic has 0.38 ns of setup slack and 0.12 ns of hold slack, with no router violation.
-- With mismatch in the trim bench (`make trim-mc`, `doc/trim_runs.md`, commit 69fb3b1, the same trim circuit), 16 samples at sf_hot and slow_cold give a largest step of at most 0.543%.
+- The accuracy study (`make accuracy`, `doc/accuracy.md`) compares the integration settings at slow_cold and sf_hot. trim, the cal transient and the stepped chain stay on gear, which holds every judged figure within 0.02 points and 0.1 dB of half the step limit. The chain and every detector search moved to the trapezoidal rule with trtol 1, which stays within 0.013 points of the finer references at half their CPU time (chain) or three quarters of it (detector).
+- `make trim-settling` (commit a078433, `doc/trim_runs.md`) doubles the settling in every trim window at sf_hot: every step moves by at most 0.011%.
+- With mismatch in the trim bench (`make trim-mc`, `doc/trim_runs.md`, commit 69fb3b1, the same trim circuit with the earlier 40 ns windows), 16 samples at sf_hot and slow_cold give a largest step of at most 0.543%.
 - With mismatch and the whole loop (`make loop`, `doc/loop_runs.md`, on an earlier commit with the old DAC), 24 samples at slow_cold, sf_hot and fs_hot end within 50 +- 0.77%, and a calibration whose en drops for 80 ns during the magnitude bits ends on the undisturbed code. It was not rerun with the new DAC.
 - The crossed corners (`make crossed`, `doc/crossed_corners.md`, on an earlier commit) break no block. They were not rerun with the new DAC.
 
@@ -122,20 +126,21 @@ make test
 
 ## CPU time
 
-CPU time of each simulation in the CI run above, read every 15 s from the process times (a run shorter than that may be missed, and each figure may be up to 15 s short). The drawn cells' DRC in KLayout, the flow and the logic benches are not in the table, because their processes are short and were sampled only in part.
+CPU time of each process in the CI run above, read every 15 s from the process times by a sampler run beside it (a run shorter than that may be missed, and each figure may be up to 15 s short). The fault runs are counted with their benches.
 
 | Bench | Runs in CI | CPU minutes a run | Total CPU minutes |
 |---|---|---|---|
-| cal: calibration transient (1.12 us, reltol 1e-3) | 5, and 1 for a fault | 14.2 to 15.7 | 89.7 |
-| stepped chain for the model (in cal, and once in model_mc) | 6 and 1 | 3.0 to 3.6 | 23.7 |
-| detector search for the model (in cal, and the 10 samples of model_mc) | 6 and 10 | 1.2 to 1.6 | 23.3 |
-| chain samples of model_mc | 10 | 0.6 to 1.0 | 7.9 |
-| trim (63 codes, 40 ns windows, 20 ps step limit, reltol 1e-3, detector and wire loads) | 5 | 16.4 to 19.4 | 89.8 |
-| chain | 20 mismatch samples | 0.6 to 1.0 | 16.2 |
-| dac | 20 mismatch samples | under 0.2 | 2.2 |
-| detector (40 mismatch samples), and the same 40 for the fault long_divider_segment | 80 | 0.8 to 1.6 | 95.9 |
-| startup, and the same for the fault long_feedback_resistor | 10 | 0.8 to 1.3 | 11.2 |
-| dpa_detector: detector_settling | 3 | 2.2 to 2.5 | 7.0 |
-| dpa_driver, dpa_output, dpa_comparator benches | 3 each | under 0.5 | 2.7 |
+| cal: calibration transient (1.12 us, gear, 25 ps limit) | 5, and 1 for a fault | 15.7 to 18.1 | 100.3 |
+| stepped chain for the model (in cal, and once in model_mc; 0.49 us, gear, 20 ps) | 6 and 1 | 3.2 to 4.3 | 26.2 |
+| detector search for the model (in cal, and the 10 samples of model_mc) | 6 and 10 | 0.5 to 1.1 | 12.8 |
+| chain samples of model_mc | 10 | 0.2 to 0.4 | 2.6 |
+| trim (63 codes in settled windows, 2.37 us, gear, 20 ps) | 5 | 15.7 to 19.3 | 86.0 |
+| chain (trapezoidal, 30 ps) | 20 mismatch samples | 0.3 to 0.5 | 9.0 |
+| dac | 20 mismatch samples | 0.0 to 0.2 | 2.6 |
+| detector (40 mismatch samples, 1 nominal at typ), and the nominal run for the fault long_divider_segment | 41 and 1 | 0.6 to 1.0 | 33.9 |
+| startup (5 corners), and typ for the fault long_feedback_resistor | 5 and 1 | 1.0 to 1.3 | 6.7 |
+| dpa_detector: detector_settling | 3 | 2.4 to 2.9 | 8.0 |
+| dpa_driver, dpa_output, dpa_comparator benches | 3 each | 0.2 to 0.5 | 2.0 |
+| every other sampled process (own tests, DRC, LVS, extraction, logic benches, flow, signoff) | | | 9.2 |
 
-The whole `.ci/run` took 99.1 minutes of wall time on 8 cores, with nothing else running but a 15 s sampler, and the sampled processes used 370 CPU-minutes, against the 75 minutes and 360 CPU-minutes aimed at. trim grew from 9.3 to 9.8 CPU-minutes a corner to 16.4 to 19.4, because it now carries the detector on sw and the wire loads, and its DAC has two unit arrays. The last 50 minutes held only the planted faults, and the 40 detector samples of long_divider_segment ran one at a time.
+The whole `.ci/run` took 55.1 minutes of wall time on 8 cores, with nothing else running but the sampler, and the sampled processes used 299.1 CPU-minutes (290.0 of them in simulations, against 370 in the CI run on commit fb2fd63, which counted simulations alone). The aims were 60 minutes and 250 CPU-minutes, with trim at most 9 CPU-minutes a corner, cal with its block runs at most 14, a detector search at most 0.6 and model_mc at most 12. The wall time is met. The CPU time is not: trim took 15.7 to 19.3 CPU-minutes a corner, cal with its block runs 20.7 to 23.2, a detector search 0.56 to 1.01 (0.81 on average) and model_mc 13.4, and the item stays in `signoff/pending` (`ci_time`). The accuracy study found that trim and the cal transient need gear at 20 and 25 ps to hold their figures, and that settled trim windows cannot be much shorter than before (`doc/accuracy.md`, `doc/design_notes.md`). The specification's checks ended 38.3 minutes into signoff's run, and its planted faults took 16.5 more, most of it one cal run under the swapped-comparator fault. A simulation's CPU time grows with what shares the cores (trim took 13.9 and 14.8 CPU-minutes in the accuracy study's runs, which shared the machine with fewer simulations), so the figures hold for this machine's 8 cores. At a packing of 0.75 the same CPU time takes about 100 minutes on 4 cores, which lands within 120, and about 199 on 2, which does not.

@@ -49,7 +49,7 @@ The old bench held every code for 40 ns and measured its second half. Uniform 80
 
 The windows now settle for 27, 28, 30 and 38 ns after these four kinds of change (and 35 ns after a jump of several codes, in the model's stepped chain), and then measure 10 ns, about four periods. Code 0 is held 40 ns. The sweep takes 2.37 us against 2.56 us before. The bias loop of the buffer settles with a time constant near 6 ns, so a single step needs about 20 ns whatever the settings, and the windows cannot be much shorter (`doc/design_notes.md`).
 
-`make trim-settling` (`signoff/trim_settling.toml`) runs trim at sf_hot with twice the settling. @@SETTLING@@
+`make trim-settling` (`signoff/trim_settling.toml`) runs trim at sf_hot with twice the settling. Every step moved by at most 0.011%, and the duties by less than 0.015% up to code +15 and on the sink side (`doc/trim_runs.md`). Beyond +15 the duties still rise slowly with time while the DAC's source side settles from the start of the bench, which is a fault of the DAC's start and not of the windows.
 
 ## cal
 

@@ -293,3 +293,14 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 ## KLU did not speed up the benches
 
 - A chain run at typ on an earlier tree took the same CPU time with `klu` in the options as with the default solver (59 CPU-seconds against 56 to 64, with the same figures), so it was not pursued and not rerun for the accuracy study. The device models, not the matrix solve, set the cost: PSP and the rppd resistors are compiled OSDI models, and every transient point evaluates about 210 of them in trim and about 300 in cal.
+
+## The first CI run of the cheaper sign-off took 61.6 minutes
+
+- Seen in the CI run on commit a078433 (every configuration SIGNOFF PASS): 61.6 minutes of wall time and 308 sampled CPU-minutes, against 60 and 250. The cal transients took 16.2 to 18.2 CPU-minutes and trim 17.0 to 19.1 a corner. trim took 13.9 and 14.8 in the accuracy study's runs at slow_cold and sf_hot, which shared the machine with 8 to 12 simulations.
+- Cause: each cal run ran its three decks side by side while signoff counted it as one core, so the first 25 minutes held five cal runs with three decks each, 20 chain samples, the four drawn cells' configurations and the own tests, about 23 simulations on 8 cores. Every simulation ran slower per CPU-second, and trim at sf_hot and fs_hot started only when the cal runs ended, at 25 minutes. The last 17 minutes held one planted fault's cal run alone.
+- Fix: cal runs its transient beside its two block runs in turn (two decks at a time), and the three short drawn-cell configurations start when the planted faults do. The CI run on commit a18d72e took 55.1 minutes: the cal runs ended 3 minutes sooner, so trim at sf_hot and fs_hot started at 22 minutes, and the short configurations ran inside the fault phase. Its CPU time stayed near 300 CPU-minutes (299.1), since the two block runs still share the start with the transients.
+
+## trim's source-side codes drift with the DAC's start
+
+- Seen in `make trim-settling` on commit a078433 (sf_hot, twice the settling): every step within 0.011% of the CI run's, but the duties from code +16 on higher by 0.017 to 0.043%, growing with time.
+- Cause: the trim bench starts with en high, so pbias slews from VDD with a time constant near 200 ns, and the source side is still settling when the positive codes are swept. This is the DAC start fault listed as `dac_enable_settling`, not a window that is too short.

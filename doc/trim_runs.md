@@ -35,6 +35,15 @@ These runs check the trim bench beyond its CI rows. Both use `benches/trim.sp`, 
 
 Each code is held until its duty is within 0.02% of its end value, then measured over the last 10 ns of its window (about four carrier periods). The settling times come from trim runs with uniform 80 ns windows at slow_cold and sf_hot (design time, the working tree that became commit 2a5fe78, gear at 20 ps), read on means over three periods against the mean of the last eight periods of each window. They are in `doc/accuracy.md`. The schedule of `benches/trim_codes.py` holds code 0 for 40 ns and settles 27 ns after a change in b0 or b1, 28 ns after a carry into b2, 30 ns after a carry into b3 or b4 and 38 ns across the sign, so the sweep takes 2.37 us.
 
-`make trim-settling` (`signoff/trim_settling.toml`) runs the same bench at sf_hot with twice the settling and compares with the CI figures. @@SETTLING_TABLE@@
+`make trim-settling` (`signoff/trim_settling.toml`) runs the same bench at sf_hot with twice the settling in every window. It ran on commit a078433, and is compared with trim at sf_hot in the CI run on that commit. The settings of the CI run on commit a18d72e are the same, and so are its trim figures.
+
+| Settling | Largest step (%) | Span up (%) | Span down (%) | Duty at code 0 (%) | Drift within a window, largest (%) |
+|---|---|---|---|---|---|
+| as in CI | 0.460 | 13.895 | 13.420 | 52.125 | 0.018 |
+| twice as long | 0.465 | 13.936 | 13.431 | 52.125 | 0.015 |
+
+- Every step moves by at most 0.011% (-2 to -1), so the windows are settled for the steps. On the sink side and up to code +15 every duty moves by less than 0.015%.
+- From code +16 on, the duties of the longer run read higher by 0.017 to 0.043% (code +30), growing steadily with time rather than with the kind of code change. The longer run reaches those codes later, and the DAC's source side is still settling then: pbias starts from VDD when the bench starts with en high, with a time constant near 200 ns (the item `dac_enable_settling` in `signoff/pending`). The span up moves by 0.041% for that reason.
+- The drift within a window is the last measured period against the first, so it carries the period-to-period scatter of the integration (about 0.006%).
 
 The mismatch runs above used the earlier 40 ns windows, which still settled after the major carries and read the largest step up to 0.013% high.
