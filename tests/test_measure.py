@@ -220,13 +220,6 @@ def test_cal_without_a_strobe_fails(tmp_path):
         measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
 
 
-def test_cal_without_the_detector_column_fails(tmp_path):
-    columns = cal_record(53.0, 50.3)
-    del columns["det"]
-    with pytest.raises(measure.MeasureError, match="det"):
-        measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
-
-
 def test_cal_at_the_top_of_the_band(tmp_path):
     waves = measure.read_waveforms(write(tmp_path / "cal.txt", cal_record(53.0, 50.3, frequency=405e6)))
     figures = measure.cal_figures(waves, VDD)
@@ -244,10 +237,11 @@ def test_cal_with_a_carrier_unlike_the_deck_fails(record_hz, stated_hz, tmp_path
         measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
 
 
-def test_cal_without_the_carrier_column_fails(tmp_path):
+@pytest.mark.parametrize("name", ["carrier", "det", "cmp_clk"])
+def test_cal_without_a_column_fails(name, tmp_path):
     columns = cal_record(53.0, 50.3)
-    del columns["carrier"]
-    with pytest.raises(measure.MeasureError, match="carrier"):
+    del columns[name]
+    with pytest.raises(measure.MeasureError, match=name):
         measure.cal_figures(measure.read_waveforms(write(tmp_path / "cal.txt", columns)), VDD)
 
 
