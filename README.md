@@ -70,7 +70,7 @@ Figures of the cal bench (transistors, with the model beside them) and the trim 
 | fs_hot | 0.21 | 5.09 | -10.5 | -10.5 | 0.12 | 0.12 | -1.15 | 39.1 | -33.1 | -22.4 | 0.993 | 1.96 | 14.4 | 13.7 | 0.477 |
 
 - Every row of the specification is met at the five corners. The largest nominal trim step is 0.512% (slow_cold) and the smallest span 9.57% (down, fast_hot).
-- Against the CI run on commit fb2fd63, every figure of the cal transient is the same, since its deck and settings are. trim's settled windows moved the largest step from 0.532% to 0.512% (the 40 ns windows read it high) and the spans by at most 0.011%. The chain's trapezoidal rule moved the untrimmed duty of the mismatch set by 0.016 to 0.032 points (2.84% to 3.57% against 2.87% to 3.58%), towards the finer reference of the accuracy study at slow_cold and sf_hot (`doc/accuracy.md`, not run at typ). The detector offset of the mismatch set lies between -0.6125% and +0.3875% (before -0.61% and +0.41%), read now in halvings of 0.025% rather than 0.02%.
+- Against the CI run on commit fb2fd63, every figure of the cal transient is the same, since its deck and settings are. trim's settled windows moved the largest step from 0.532% to 0.512% (the 40 ns windows read it high) and the spans by at most 0.011%. The chain's trapezoidal rule moved the extremes of the mismatch set's untrimmed duty by 0.032 and 0.016 points (2.84% to 3.57% against 2.87% to 3.58%), towards the finer reference of the accuracy study at slow_cold and sf_hot (`doc/accuracy.md`, not run at typ). The detector offset of the mismatch set lies between -0.6125% and +0.3875% (before -0.61% and +0.41%), read now in halvings of 0.025% rather than 0.02%.
 - The model ends on the transistors' code at four corners and one code away at slow_cold (the `model_code` row allows one), where it was on it before. Its inputs from the stepped chain moved with the settled windows and the 20 ps limit, and the transistors' last decision at slow_cold has a margin of 0.067 points, so the model's last decision came out the other way there (`model_agreement` 0.52 points of its 0.7). At sf_hot the model now ends on the transistors' code. The duty law at the transistors' final code lies within 0.04 to 0.12 points of their trimmed duty (`model_law`, at most 0.25).
 - The DAC mismatch bench gives a largest adjacent step of 1.010 to 1.066 times the mean step over its 20 samples at typ.
 - The routed trim logic has 0.38 ns of setup slack and 0.12 ns of hold slack, with no router violation.
