@@ -267,21 +267,21 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 ## Larger steps and other integration rules scattered the trim's duty
 
-- Seen in the accuracy study's screening (design time, scratch copies of the chain and trim decks at slow_cold, `/usr/bin/time` on single `signoff sim` runs). The trim bench at trapezoidal integration with trtol 1 and a 30 ps limit read a largest step of 0.626% against 0.532% with gear at 20 ps, over uniform 80 ns windows. The duty of single carrier periods scattered by up to 0.045% (standard deviation over the last six periods of a window) in about half the windows, against at most 0.009% with gear at 20 ps and 0.001% at 10 ps.
+- Seen in the accuracy study's screening (design time, scratch copies of the chain and trim decks at slow_cold, drawn cells extracted with the buffer and DAC schematic, `/usr/bin/time` on single `signoff sim` runs). The trim bench at trapezoidal integration with trtol 1 and a 30 ps limit read a largest step of 0.626% against 0.532% with gear at 20 ps, over uniform 80 ns windows. The duty of single carrier periods scattered by up to 0.045% (standard deviation over the last six periods of a window) in about half the windows, against at most 0.009% with gear at 20 ps and 0.001% at 10 ps.
 - Also tried on a sweep of eleven codes with 80 ns windows: gear at 25 ps (scatter up to 0.028%), gear with reltol 5e-4 at 40 ps (0.07%), gear of order 3 and 4 at 30 to 60 ps (0.04 to 0.18%), trapezoidal at 20 ps with trtol 7 (settling times read 55 to 64 ns where gear read 17 to 31 ns), and gear with trtol 1 at 30 ps, which was accurate but took more time points than gear at 20 ps.
 - Cause: once a step limit binds, every period is cut at a different phase, and the rules with less damping carry that error from period to period. The largest step is the greatest of 62 differences, so it picks up the scatter.
 - Kept: gear with reltol 1e-3 and a 20 ps limit in trim and in the model's stepped chain. The chain bench, which averages twelve periods, moved to the trapezoidal rule (see `doc/accuracy.md`).
 
 ## The detector search's reading moved with gear's tolerance
 
-- Seen in the accuracy study (design time, the detector bench at slow_cold, single runs side by side): the reading of det_p - det_n at the first strobe, at 50% duty, was 0.033% at gear with reltol 1e-4 (the old setting) and 0.035% at half its step limit, but 0.071% at reltol 2e-4, 0.081% at 3e-4, 0.120% at 5e-4, and 0.057% and 0.059% at reltol 1e-5 and 3e-5. The trapezoidal rule with trtol 1 read 0.056% at reltol 1e-3, 0.056% at 1e-4 and 0.056% at 1e-5.
+- Seen in the accuracy study (design time, the detector bench at slow_cold with the detector and comparator extracted, single runs side by side): the reading of det_p - det_n at the first strobe, at 50% duty, was 0.033% at gear with reltol 1e-4 (the old setting) and 0.035% at half its step limit, but 0.071% at reltol 2e-4, 0.081% at 3e-4, 0.120% at 5e-4, and 0.057% and 0.059% at reltol 1e-5 and 3e-5. The trapezoidal rule with trtol 1 read 0.056% at reltol 1e-3, 0.056% at 1e-4 and 0.056% at 1e-5.
 - Cause: the sw source's edges put four breakpoints in every carrier period, and they, not the step limit, set the time points. Halving the limit therefore tells nothing about the error here, and gear at reltol 1e-4 sits about 0.024% from the converged reading.
 - Fix: the trapezoidal rule with trtol 1 at reltol 1e-3, within 0.002% of the converged reading and about three quarters of gear's CPU time (77.9 against 57.1 CPU-seconds in one pair run side by side).
 - Tried and dropped: a strobe at 60 ns instead of 85 ns read 0.07 to 0.10% high (the filters settle from en together, and their difference is not settled that early), and filters started at the ideal average through a source that holds sw there for the operating point settled with a 22 ns tail from 0.5% off, slower than from en.
 
 ## The plan's trim windows did not shrink
 
-- Seen in uniform 80 ns windows at slow_cold and sf_hot (gear at 20 ps, design time): after a step in b0 or b1 the duty stays within 0.02% of its end value from 16 to 25 ns on, after a carry into b2 from at most 26 ns, into b3 or b4 from at most 28 ns, and across the sign from 34 ns. Code 0 from the start settles by 26 ns.
+- Seen in uniform 80 ns windows at slow_cold and sf_hot (gear at 20 ps, design time, drawn cells extracted with the buffer and DAC schematic): after a step in b0 or b1 the duty stays within 0.02% of its end value from 16 to 25 ns on, after a carry into b2 from at most 26 ns, into b3 or b4 from at most 28 ns, and across the sign from 34 ns. Code 0 from the start settles by 26 ns.
 - Cause: the buffer's bias loop settles with a time constant near 6 ns at these corners, so a step of half a percent needs about 3.2 time constants to come within 0.02%. The carries add the chain's recovery from the drains' charge, as in the note on the 40 ns windows.
 - Effect: windows long only at the carries gain little. The schedule in `benches/trim_codes.py` (27, 28, 30, 35 and 38 ns of settling, then 10 ns measured) takes 2.37 us against 2.56 us before, and trim's CPU time falls by about 7%, far from the 9 CPU-minutes aimed at.
 
@@ -296,11 +296,11 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 ## The first CI run of the cheaper sign-off took 61.6 minutes
 
-- Seen in the CI run on commit a078433 (every configuration SIGNOFF PASS): 61.6 minutes of wall time and 308 sampled CPU-minutes, against 60 and 250. The cal transients took 16.2 to 18.2 CPU-minutes and trim 17.0 to 19.1 a corner. trim took 13.9 and 14.8 in the accuracy study's runs at slow_cold and sf_hot, which shared the machine with 8 to 12 simulations.
+- Seen in the CI run on commit a078433 (every configuration SIGNOFF PASS; CPU times of the simulations, drawn cells extracted with the buffer and DAC schematic): 61.6 minutes of wall time and 308 sampled CPU-minutes, against 60 and 250. The cal transients took 16.2 to 18.2 CPU-minutes and trim 17.0 to 19.1 a corner. trim took 13.9 and 14.8 in the accuracy study's runs at slow_cold and sf_hot, which shared the machine with 8 to 12 simulations.
 - Cause: each cal run ran its three decks side by side while signoff counted it as one core, so the first 25 minutes held five cal runs with three decks each, 20 chain samples, the four drawn cells' configurations and the own tests, about 23 simulations on 8 cores. Every simulation ran slower per CPU-second, and trim at sf_hot and fs_hot started only when the cal runs ended, at 25 minutes. The last 17 minutes held one planted fault's cal run alone.
 - Fix: cal runs its transient beside its two block runs in turn (two decks at a time), and the three short drawn-cell configurations start when the planted faults do. The CI run on commit a18d72e took 55.1 minutes: the cal runs ended 3 minutes sooner, so trim at sf_hot and fs_hot started at 22 minutes, and the short configurations ran inside the fault phase. Its CPU time stayed near 300 CPU-minutes (299.1), since the two block runs still share the start with the transients.
 
 ## trim's source-side codes drift with the DAC's start
 
-- Seen in `make trim-settling` on commit a078433 (sf_hot, twice the settling): every step within 0.011% of the CI run's, but the duties from code +16 on higher by 0.017 to 0.043%, growing with time.
+- Seen in `make trim-settling` on commit a078433 (sf_hot, twice the settling, drawn cells extracted with the buffer and DAC schematic): every step within 0.011% of the CI run's, but the duties from code +16 on higher by 0.017 to 0.043%, growing with time.
 - Cause: the trim bench starts with en high, so pbias slews from VDD with a time constant near 200 ns, and the source side is still settling when the positive codes are swept. This is the DAC start fault listed as `dac_enable_settling`, not a window that is too short.

@@ -33,7 +33,7 @@ These runs check the trim bench beyond its CI rows. Both use `benches/trim.sp`, 
 
 ## Window length
 
-Each code is held until its duty is within 0.02% of its end value, then measured over the last 10 ns of its window (about four carrier periods). The settling times come from trim runs with uniform 80 ns windows at slow_cold and sf_hot (design time, the working tree that became commit 2a5fe78, gear at 20 ps), read on means over three periods against the mean of the last eight periods of each window. They are in `doc/accuracy.md`. The schedule of `benches/trim_codes.py` holds code 0 for 40 ns and settles 27 ns after a change in b0 or b1, 28 ns after a carry into b2, 30 ns after a carry into b3 or b4 and 38 ns across the sign, so the sweep takes 2.37 us.
+Each code is held until its duty is within 0.02% of its end value, then measured over the last 10 ns of its window (about four carrier periods). The settling times come from trim runs with uniform 80 ns windows at slow_cold and sf_hot (design time, the working tree that became commit 2a5fe78, gear at 20 ps, the driver, output stage and detector extracted with the buffer and DAC schematic), read on means over three periods against the mean of the last eight periods of each window. They are in `doc/accuracy.md`. The schedule of `benches/trim_codes.py` holds code 0 for 40 ns and settles 27 ns after a change in b0 or b1, 28 ns after a carry into b2, 30 ns after a carry into b3 or b4 and 38 ns across the sign, so the sweep takes 2.37 us.
 
 `make trim-settling` (`signoff/trim_settling.toml`) runs the same bench at sf_hot with twice the settling in every window. It ran on commit a078433, and is compared with trim at sf_hot in the CI run on that commit. The settings of the CI run on commit a18d72e are the same, and so are its trim figures.
 
