@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 BENCH_INCLUDES := build/benches/trim_codes.inc build/benches/step_codes.inc
 
-.PHONY: all netlists layouts layout-plots logic logic-bench flow benches python test cal loop trim-mc trim-settling crossed band accuracy datasheet-plots clean
+.PHONY: all netlists layouts layout-plots logic logic-bench flow benches python test cal loop trim-mc trim-settling crossed band source-side accuracy datasheet-plots clean
 
 all: netlists layouts logic benches
 
@@ -155,6 +155,16 @@ trim-settling: all python
 	signoff sim signoff/trim_settling.toml trim --corner sf_hot --out build/signoff/trim_settling > build/trim_settling.txt; \
 	status=$$?; $(PYTHON) benches/trim_codes.py trim > build/benches/trim_codes.inc; \
 	cat build/trim_settling.txt; exit $$status
+
+# cal at fast_hot and sf_hot with a carrier whose second harmonic (0.1 V in
+# cosine phase, 8 dB below the carrier) pulls the untrimmed duty below 46%, so
+# the search decides its bits on the DAC's source side, and with en rising
+# 2 ns before a cal_clk edge, so the first strobes come as early as en allows.
+# Recorded in doc/source_side.md.
+source-side: all python
+	signoff sim signoff/dpa.toml cal --corner fast_hot,sf_hot --at h2=-0.1 --at ten=128n --at tstop=1.25u -j 2 \
+	    --out build/signoff/source_side > build/source_side.txt; \
+	status=$$?; cat build/source_side.txt; exit $$status
 
 band: all python
 	signoff sim signoff/dpa.toml cal --corner typ,sf_hot --at fc=4.02e8,4.05e8 -j 2 \

@@ -2,7 +2,7 @@ dpa calibration transient from enable, into the off-chip L and 50 ohm
 .include $ROOT/spice/dpa_top.spice
 .include $ROOT/spice/dpa_inductor.spice
 
-.param fc=403meg tclk=125n ten=30n tstop=1.12u
+.param fc=403meg h2=0 tclk=125n ten=30n tstop=1.12u
 .param tdrop=10u drop=80n
 .csparam carrier_hz={fc}
 .csparam stop_s={tstop}
@@ -15,7 +15,10 @@ vcal vdd_cal 0 {vdd}
 
 * CARRIER, 250 MV EMF BEHIND 50 OHM
 vrf rf_src 0 sin(0 0.25 {fc})
-rrf rf_src rf_in 50
+* h2: a second harmonic in cosine phase, zero in every row; a negative one
+* narrows the positive half-wave and lowers the untrimmed duty
+vrf2 rf_h2 rf_src sin(0 {h2} {2*fc} 0 0 90)
+rrf rf_h2 rf_in 50
 
 * CALIBRATION CLOCK, ENABLE, REFERENCE
 vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p {tclk/2-200p} {tclk})

@@ -1,7 +1,7 @@
 dpa chain stepped through the codes the model is fitted to, buffer to the 50 ohm load
 .include $ROOT/spice/dpa_inductor.spice
 
-.param fc=403meg
+.param fc=403meg h2=0
 .csparam carrier_hz={fc}
 
 * SUPPLIES
@@ -12,7 +12,10 @@ vcal vdd_cal 0 {vdd}
 
 * CARRIER, 250 MV EMF BEHIND 50 OHM
 vrf rf_src 0 sin(0 0.25 {fc})
-rrf rf_src rf_in 50
+* h2: a second harmonic in cosine phase, zero in every row; a negative one
+* narrows the positive half-wave and lowers the untrimmed duty
+vrf2 rf_h2 rf_src sin(0 {h2} {2*fc} 0 0 90)
+rrf rf_h2 rf_in 50
 
 * CODES THROUGH KIT BUFFERS
 * Code 0, then the model's fitting codes up and down.

@@ -14,6 +14,8 @@ GLITCH_S = 2e-9           # code bits of one step land within this
 UNTRIMMED_WINDOW_S = 60e-9
 SETTLE_AFTER_DONE_S = 30e-9
 STEP_WINDOW_S = 40e-9
+DRIFT_PERIODS = 16
+DRIFT_PERIODS_MIN = 8
 MEASURE_S = MEASURE_NS * 1e-9
 
 
@@ -257,6 +259,14 @@ def cal_figures(waves, vdd):
     fundamental, second = harmonics(time, load, final_start, time[-1], frequency)
     pout = dbm(fundamental)
 
+    # drift after done: the last periods of the record against the first ones,
+    # 16 each where the record allows and at least 8
+    periods = min(DRIFT_PERIODS, int((time[-1] - final_start) / period / 2))
+    if periods < DRIFT_PERIODS_MIN:
+        raise MeasureError("the record ends too soon after done to judge the drift")
+    early = crossing_duty(time, sw, vdd / 2, final_start, final_start + periods * period)
+    late = crossing_duty(time, sw, vdd / 2, time[-1] - periods * period, time[-1])
+
     # untrimmed, at code 0
     untrimmed_start = max(en_at, first_change - UNTRIMMED_WINDOW_S)
     untrimmed = crossing_duty(time, sw, vdd / 2, untrimmed_start, first_change)
@@ -300,6 +310,7 @@ def cal_figures(waves, vdd):
         "final_code": segments[-1][2],
         "carrier_mhz": frequency / 1e6,
         "step_pct": step,
+        "drift_after_done_pct": late - early,
         "err_share_of_step": abs(cross - 50.0) / step if step > 0 else float("nan"),
     }
     figures.update({f"i_{name}_ua": value for name, value in current_ua.items()})

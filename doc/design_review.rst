@@ -14,8 +14,8 @@ cal bench was run at conditions outside the CI rows, which added U1 to U7.
 The plan for the repairs and the work beyond the specification was then read
 by one more reviewer, which added V1 to V5. The plan for the DAC's start and
 the cost of the sign-off was read once more, which added W1 to W8. This table
-carries the findings whose repairs are built so far (U1, U2, U7, V3, W1, W6,
-W7 and W8).
+carries the findings whose repairs are built so far (U1, U2, U7, V3 and W1
+to W8).
 
 The last column says which test or run covers the finding and whether it
 exists yet. Items that do not exist yet are listed in ``signoff/pending``.
@@ -313,6 +313,49 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        sign-off. Aimed at 60 minutes and 250 CPU-minutes.
      - The README's CPU table from the CI run on commit a18d72e:
        55.1 minutes and 299.1 sampled CPU-minutes. Every configuration ended SIGNOFF PASS. The wall time is met, and the CPU time is not; it stays in ``signoff/pending`` with the figures of each bench.
+   * - W2
+     - The DAC's source side was unsettled while the search used it: pbias
+       slewed from VDD at 4 uA, the source current was 42% low 450 ns after
+       en at typ, and a cal run that trimmed on the source side at fast_hot
+       ended two codes from the model.
+     - high
+     - The source units sit on pbias alone, and a helper amplifier drives
+       pbias from VDD to a 1.5 uA replica of the source diode for 110 to
+       160 ns after en, then leaves it through a slowly opened switch before
+       pbias joins the replica.
+     - The DAC enable bench and its row ``dac_enable_error`` (at most 1% from
+       300 ns after en, codes +16, -16, +31 and -31): exist, not met (see
+       below). ``make source-side`` runs cal at fast_hot and sf_hot with the
+       untrimmed duty below 46% and en 2 ns before a cal_clk edge
+       (``doc/source_side.md``): exists.
+   * - W3
+     - The sink side's start rested on a 0.95 pF capacitor sized against the
+       charge the sink drains push onto the iref line at en, a charge that
+       moves with the corner (1.8% left at 85 C, 450 ns after en).
+     - medium
+     - The capacitor is gone. The sink units sit on nbias, apart from the
+       iref diode, and a second helper holds nbias at the diode's voltage
+       while the drains rise, then leaves it the same way.
+     - ``dac_enable_error`` judges both sides on the schematic now and on the
+       drawn DAC later: exists, not met.
+   * - W4
+     - Holding the unit drains at their operating points while en is low
+       would have cost 15.75 uA or repeated W2.
+     - high
+     - No drain is held. The lines are pulled for a fixed time after en by
+       helpers that draw current only during the pull, and the DAC's supply
+       with en low is the replica's 1.5 uA. The datasheet asks for iref to
+       flow at least 5 us before en.
+     - The row ``dac_idle_current`` (at most 2 uA with en low, every
+       corner): exists.
+   * - W5
+     - The 400 ns point was taken at one phase of en against cal_clk,
+       while en just before a cal_clk edge puts the b4 strobe at 375 ns.
+     - medium
+     - The enable row takes the worst error from 300 ns after en to the end
+       of its record, and the recorded source-side runs put en 2 ns before
+       a cal_clk edge.
+     - ``dac_enable_error`` and ``make source-side``: exist.
    * - W6
      - The CPU budgets did not add up over the later work, and CPU-minutes
        alone do not hold the landing limit on fewer cores.

@@ -164,14 +164,16 @@ STROBES = (100e-9, 200e-9, 300e-9)
 
 
 def cal_record(untrimmed_pct, final_pct, done_at=400e-9, stop=560e-9, frequency=CARRIER_HZ, stated=None,
-               readings=(1.0, -0.25, 0.05)):
+               readings=(1.0, -0.25, 0.05), drift=0.0, drift_at=495e-9):
     time = np.arange(0, stop, STEP)
     en = np.where(time > 10e-9, VDD, 0.0)
     done = np.where(time > done_at, VDD, 0.0)
     codes = np.select([time < 200e-9, time < done_at], [0.0, -3.0], -2.5)
     period = 1 / frequency
     sw = np.where(codes == 0.0, square(time, untrimmed_pct, period=period),
-                  np.where(codes == -3.0, square(time, final_pct + 0.6, period=period), square(time, final_pct, period=period)))
+                  np.where(codes == -3.0, square(time, final_pct + 0.6, period=period),
+                           np.where(time < drift_at, square(time, final_pct, period=period),
+                                    square(time, final_pct + drift, period=period))))
     omega = 2 * math.pi * frequency
     load = np.where(time > 20e-9, 0.3 * np.sin(omega * time) + 0.003 * np.sin(2 * omega * time), 0.0)
     carrier = np.full_like(time, frequency if stated is None else stated)
@@ -202,6 +204,20 @@ def test_cal_known_answer(tmp_path):
     assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert figures["ready_us"] == pytest.approx(0.39, abs=0.01)
     assert figures["final_code"] == -2.5
+
+
+@pytest.mark.parametrize("drift, stop, drift_at", [(0.0, 560e-9, 495e-9), (0.1, 560e-9, 495e-9), (-0.04, 560e-9, 495e-9),
+                                                   (0.1, 500e-9, 465e-9)])
+def test_cal_drift_after_done_is_late_minus_early(drift, stop, drift_at, tmp_path):
+    record = cal_record(53.0, 50.3, stop=stop, drift=drift, drift_at=drift_at)
+    waves = measure.read_waveforms(write(tmp_path / "cal.txt", record))
+    assert measure.cal_figures(waves, VDD)["drift_after_done_pct"] == pytest.approx(drift, abs=0.005)
+
+
+def test_cal_too_short_after_done_for_the_drift_fails(tmp_path):
+    waves = measure.read_waveforms(write(tmp_path / "cal.txt", cal_record(53.0, 50.3, stop=465e-9)))
+    with pytest.raises(measure.MeasureError, match="drift"):
+        measure.cal_figures(waves, VDD)
 
 
 @pytest.mark.parametrize("readings", [(1.0, -0.25, 0.05), (-0.05, 0.25, -1.0), (0.25, -0.05, 1.0)])

@@ -9,7 +9,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 | Block | Made as | Function |
 |---|---|---|
 | dpa_buffer | xschem | AC-coupled inverter, self-biased through an rppd feedback resistor; the DAC current enters its gate through an rppd isolation resistor |
-| dpa_dac | xschem | a PMOS source array and an NMOS sink array, each of binary units 1 to 16 and a half unit at 0.5 uA, biased from the 10 uA reference and steered at the drains; the sign bit picks the array that reaches the buffer's gate |
+| dpa_dac | xschem | a PMOS source array and an NMOS sink array, each of binary units 1 to 16 and a half unit at 0.5 uA, biased from the 10 uA reference and steered at the drains; the sign bit picks the array that reaches the buffer's gate. For about 110 to 160 ns after en two helper amplifiers drive the unit gate lines to the iref diode and to a 1.5 uA replica of the source diode, then leave them and power down |
 | dpa_driver | xschem, drawn | tapered inverters, the last stage split so that the output gates switch with a short dead time |
 | dpa_output | xschem, drawn | 70 um NMOS and 195 um PMOS inverter, shunt cap_cmim at sw, 3 x 66 um DC-block cap_cmim to rf_out |
 | dpa_detector | xschem, drawn | rppd divider to VDD/2, two matched two-pole rppd/cap_cmim filters, clamps that open the detector with en low or after done |
@@ -24,12 +24,12 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 | vdd, vss | supply | 1.08 to 1.32 V; the benches split vdd by block so that each block's current is measured |
 | rf_in | in | 403 MHz carrier, 250 mV peak from 50 ohm |
 | cal_clk | in | 8 MHz calibration clock at VDD logic levels |
-| iref | in | 10 uA reference current, sunk into the IP |
+| iref | in | 10 uA reference current, sunk into the IP; it must flow for at least 5 us before en rises, because with en low its line holds about 30 pF of unit gates |
 | en | in | enable, high active; en low clears the search and the synchroniser at once, and must be held low while VDD ramps |
 | rf_out | out | to the off-chip series inductor and the 50 ohm load |
 | done | out | high once the trim is final |
 
-With en low every bias is off, sw is held low, the detector draws nothing, the search sits at code 0 and done is low.
+With en low every bias is off except the DAC's source replica, which draws 1.5 uA (1.52 to 1.65 uA over the five corners, schematic, design-time runs of the DAC enable bench), sw is held low, the detector draws nothing, the search sits at code 0 and done is low.
 
 ## Trim sequence
 

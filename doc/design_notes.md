@@ -304,3 +304,17 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 - Seen in `make trim-settling` on commit a078433 (sf_hot, twice the settling, drawn cells extracted with the buffer and DAC schematic): every step within 0.011% of the CI run's, but the duties from code +16 on higher by 0.017 to 0.043%, growing with time.
 - Cause: the trim bench starts with en high, so pbias slews from VDD with a time constant near 200 ns, and the source side is still settling when the positive codes are swept. This is the DAC start fault listed as `dac_enable_settling`, not a window that is too short.
+
+## The DAC's bias lines are pulled after en
+
+- Seen in the DAC enable bench (`benches/dac_enable.sp`, design time, schematic, before the change): from 300 ns after en the source current was still 72% low at typ and 81% at slow_cold, and the sink current at code -31 was 8 to 10% off with the 0.95 pF cancelling capacitor. pbias slewed from VDD at 4 uA, and the sink drains left triode at en and pushed about 1.5 pC onto a 30 pF line held by the 10 uA diode alone (a time constant near 280 ns).
+- Cause: the unit gate lines are large, and their diodes are slow. A 2/32 um unit takes about 70 ns to settle alone, so no diode on the line can settle it in the 300 ns the search allows, and a pulled line has to land within about a millivolt to leave less than 1% behind.
+- Fix: the sink units and the source feed sit on nbias, apart from the iref diode, and the source units on pbias, apart from a 3-unit replica (pref, 1.5 uA, always on). For about 110 to 160 ns after en two helper amplifiers drive nbias to iref and pbias to pref. A source unit on the replica times the pull. The helpers leave their lines through switches opened over about 20 ns, the lines join their references about 30 ns later, and only then are the helpers switched off, so their own charge lands on the joined lines. The cancelling capacitor is gone, and the DAC draws 1.5 uA with en low.
+- Tried and dropped (scratch variants of the DAC alone in the enable bench, design time):
+  - A helper fed from the iref diode's drain, with the diode's gate on the line, was unstable: the 32 um reference device's own channel charge puts a right-half-plane zero near the loop's crossover.
+  - Helpers switched off at the release, without the series switches, dumped their channel charge onto the references (up to +110 mV on a 1 uA replica) and left 2 to 14% at 300 ns.
+  - A timer on iref kicked the reference by about 4 mV at en, and a timer on nbias ran at a speed set by the sink kick, so each code released at its own time. An RC timer in rhigh spread from 123 to 404 ns over the corners.
+- A pull-down on the low helper's tail node (Mtn_off) was added after the stepped chain's operating point at slow_cold failed with en high ('timestep too small'): the helpers' internal nodes floated with the helpers off. Pulling the tail node alone made the operating point converge and raised the enable row by 0.05 to 0.21 points.
+- Cost: the helpers add 80 devices to the DAC's 81. The chain bench at typ took 31 to 33 CPU-seconds against 22 to 27 with the old DAC (run side by side, design time), and every bench that holds the DAC pays in proportion. ngspice's `bypass` option changed neither the figures nor the CPU time of the chain, trim or cal with the kit's compiled models (design-time pairs at typ, slow_cold and sf_hot), so it is not used.
+- Not met: the enable row reads 0.60% (typ), 1.55% (slow_cold), 1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot) against 1% (schematic, `signoff sim` at each corner, design time). What is left is the helpers' offset at their release: the pbias helper's NMOS pair has little headroom at pbias = 0.47 V (slow_cold, 18 uA of tail) and its PMOS mirror runs at another density than the units at fast_hot (about 5 mV either way), and the nbias helper is within about 2 mV. After the join the joined lines settle with their diodes' time constants (near 170 and 280 ns), so what is left at the join is still there at 300 ns.
+
