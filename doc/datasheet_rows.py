@@ -15,6 +15,7 @@ SOURCES = {
     "logic": "RTL in Icarus and Verilator", "flow": "routed netlist, OpenSTA",
     "dead_time": "extracted", "output_efficiency": "extracted", "detector_settling": "extracted", "lead": "extracted",
     "dac": "DAC schematic",
+    "dac_enable": "DAC schematic",
 }
 # The logic rows are judged once, whatever corner signoff files them under.
 PLACES = {"logic": "no analog corner", "flow": "slow and fast libraries"}

@@ -312,7 +312,11 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        where the data asked for it, and the own tests run beside the
        sign-off. Aimed at 60 minutes and 250 CPU-minutes.
      - The README's CPU table from the CI run on commit a18d72e:
-       55.1 minutes and 299.1 sampled CPU-minutes. Every configuration ended SIGNOFF PASS. The wall time is met, and the CPU time is not; it stays in ``signoff/pending`` with the figures of each bench.
+       55.1 minutes and 299.1 sampled CPU-minutes, every configuration
+       SIGNOFF PASS. The CI run on commit e4fbdc1, with the helpers of the
+       DAC's start (80 more devices in every bench that holds the DAC), took
+       69.3 minutes and 362.5 CPU-minutes against 60 and 255. Both are
+       missed and stay in ``signoff/pending`` with the figures of each bench.
    * - W2
      - The DAC's source side was unsettled while the search used it: pbias
        slewed from VDD at 4 uA, the source current was 42% low 450 ns after
@@ -324,8 +328,11 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        160 ns after en, then leaves it through a slowly opened switch before
        pbias joins the replica.
      - The DAC enable bench and its row ``dac_enable_error`` (at most 1% from
-       300 ns after en, codes +16, -16, +31 and -31): exist, not met (see
-       below). ``make source-side`` runs cal at fast_hot and sf_hot with the
+       300 ns after en, codes +16, -16, +31 and -31): exist, not met. In the
+       CI run on commit e4fbdc1 it read 0.60% (typ), 1.55% (slow_cold),
+       1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot), against 72%
+       (typ) before the change; the helpers' offsets at their release are
+       left (``doc/design_notes.md``). ``make source-side`` runs cal at fast_hot and sf_hot with the
        untrimmed duty below 46% and en 2 ns before a cal_clk edge
        (``doc/source_side.md``): exists.
    * - W3
@@ -337,7 +344,8 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        iref diode, and a second helper holds nbias at the diode's voltage
        while the drains rise, then leaves it the same way.
      - ``dac_enable_error`` judges both sides on the schematic now and on the
-       drawn DAC later: exists, not met.
+       drawn DAC later: exists, not met. The sink codes read 0.08% to 1.55%
+       in the CI run on commit e4fbdc1.
    * - W4
      - Holding the unit drains at their operating points while en is low
        would have cost 15.75 uA or repeated W2.
@@ -345,9 +353,10 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
      - No drain is held. The lines are pulled for a fixed time after en by
        helpers that draw current only during the pull, and the DAC's supply
        with en low is the replica's 1.5 uA. The datasheet asks for iref to
-       flow at least 5 us before en.
+       flow at least 6 us before en.
      - The row ``dac_idle_current`` (at most 2 uA with en low, every
-       corner): exists.
+       corner): exists, met with 1.52 to 1.65 uA in the CI run on commit
+       e4fbdc1.
    * - W5
      - The 400 ns point was taken at one phase of en against cal_clk,
        while en just before a cal_clk edge puts the b4 strobe at 375 ns.

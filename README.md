@@ -16,39 +16,41 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit a18d72e with an empty HOME, on 2026-12-21. It ended SIGNOFF PASS on all five configurations, with 5 of 5 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`, and pytest passed 132 tests. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last five rows are the project's own (`signoff/dpa.toml`); the last two are one run each at typ, at which two planted faults are aimed.
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit e4fbdc1 with an empty HOME, on 2026-12-21. It ended SIGNOFF OPEN on `signoff/dpa.toml`, whose one failing row (`dac_enable_error`) is listed in `signoff/pending`, and SIGNOFF PASS on the other four configurations, with 5 of 5 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`. pytest passed 155 tests. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last seven rows are the project's own (`signoff/dpa.toml`); the last two are one run each at typ, at which two planted faults are aimed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.35182 | % | typ | 0.35182 | 0.35182 | met on the schematic | mixed |
-| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.35182 | % | typ | 0.023014 | 0.35182 | met on the schematic | mixed |
-| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.35182 | % | typ | 0.023014 | 0.35182 | met on the schematic (stretch) | mixed |
-| Output power into 50 ohm after trim | at least -3 | -1.2869 | dBm | slow_cold | -1.2869 | 1.2208 | met on the schematic | mixed |
-| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 38.145 | % | fast_hot | 38.145 | 41.925 | met on the schematic | mixed |
-| Second harmonic at the 50 ohm port after trim | at most -27 | -30.256 | dBc | slow_cold | -49.401 | -30.256 | met on the schematic | mixed |
-| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.99426 | us | slow_cold | 0.98618 | 0.99426 | met on the schematic | mixed |
-| Total supply power after trim | at most 7.5 | 2.5819 | mW | typ | 2.5819 | 2.5819 | met on the schematic | mixed |
-| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1758 | % | typ | 1.3706 | 5.0857 | measured on the schematic (stretch) | mixed |
-| Untrimmed second harmonic at code 0 | no limit | -26.403 | dBc | typ | -33.922 | -22.382 | measured on the schematic (stretch) | mixed |
-| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.1717 | % | typ sample 1 | 2.8385 | 3.567 | measured on the schematic (stretch) | mixed |
-| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.7705 | % | fast_hot | 9.7705 | 15.388 | met on the schematic | mixed |
-| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.5686 | % | fast_hot | 9.5686 | 14.272 | met on the schematic | mixed |
-| Largest duty change between adjacent trim codes | at most 0.6 | 0.51232 | % | slow_cold | 0.34991 | 0.51232 | met on the schematic | mixed |
+| Main function at typical: \|duty - 50%\| after the calibration transient | at most 2 | 0.37733 | % | typ | 0.37733 | 0.37733 | met on the schematic | mixed |
+| Main function at every corner: \|duty - 50%\| at the switching node after the calibration transient | at most 2 | 0.37733 | % | typ | 0.032209 | 0.37733 | met on the schematic | mixed |
+| Stretch: \|duty - 50%\| after trim within 1% | at most 1 | 0.37733 | % | typ | 0.032209 | 0.37733 | met on the schematic (stretch) | mixed |
+| Output power into 50 ohm after trim | at least -3 | -1.2872 | dBm | slow_cold | -1.2872 | 1.2209 | met on the schematic | mixed |
+| RF output power over total supply power after trim, buffer, drivers and calibration included | at least 20 | 38.134 | % | fast_hot | 38.134 | 41.852 | met on the schematic | mixed |
+| Second harmonic at the 50 ohm port after trim | at most -27 | -30.245 | dBc | slow_cold | -49.908 | -30.245 | met on the schematic | mixed |
+| From enable until done is raised and the output is within 1 dB of its final power | at most 1.5 | 0.99435 | us | slow_cold | 0.9862 | 0.99435 | met on the schematic | mixed |
+| Total supply power after trim | at most 7.5 | 2.5822 | mW | typ | 2.5822 | 2.5822 | met on the schematic | mixed |
+| Untrimmed \|duty - 50%\| at code 0, before the first trim step | no limit | 3.1759 | % | typ | 1.3715 | 5.0871 | measured on the schematic (stretch) | mixed |
+| Untrimmed second harmonic at code 0 | no limit | -26.401 | dBc | typ | -33.924 | -22.379 | measured on the schematic (stretch) | mixed |
+| Untrimmed \|duty - 50%\| at code 0 over the fixed-seed mismatch set | no limit | 3.0902 | % | typ sample 1 | 2.5214 | 3.4962 | measured on the schematic (stretch) | mixed |
+| Duty moved upward by the trim, from code 0 to its last code | at least 8 | 9.7949 | % | fast_hot | 9.7949 | 15.445 | met on the schematic | mixed |
+| Duty moved downward by the trim, from code 0 to its last code | at least 8 | 9.5672 | % | fast_hot | 9.5672 | 14.249 | met on the schematic | mixed |
+| Largest duty change between adjacent trim codes | at most 0.6 | 0.51189 | % | slow_cold | 0.3505 | 0.51189 | met on the schematic | mixed |
 | Detector offset (filters, divider, comparator) referred to duty, before trim, every mismatch sample | at least -1.5, at most 1.5 | -0.6125 | % | typ temp=85 vdd=1.08 sample 13 | -0.6125 | 0.3875 | met on the schematic | extracted |
 | Phase margin of the input buffer's resistive feedback loop | at least 60 | 84.696 | deg | typ | 84.696 | 93.821 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
-| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.069 | ns | sf_hot | 17.699 | 30.069 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
-| Trimmed duty, model against transistors, in percentage points | at most 0.7 | 0.52184 | % | slow_cold | 0.04009 | 0.52184 | met on the schematic | model against mixed |
-| Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 | 100 | % | slow_cold | 100 | 100 | met on the schematic (stretch) | model, fed by extracted and schematic block runs |
+| From enable until the input buffer's bias is within 1 mV of its final value | at most 100 | 30.042 | ns | sf_hot | 17.68 | 30.042 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
+| Trimmed duty, model against transistors, in percentage points | at most 0.7 | 0.49404 | % | slow_cold | 0.015609 | 0.49404 | met on the schematic | model against mixed |
+| Model Monte Carlo of 1000 draws: share within 50 +/- 2% after trim | at least 99 |  | % |  |  |  | not measured (stretch) | model, fed by extracted and schematic block runs |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met | RTL |
 | Worst setup slack of the routed trim logic, slow and fast corners | at least 0 | 0.38 | ns | typ | 0.38 | 0.38 | met | routed netlist |
 | Worst hold slack of the routed trim logic, slow and fast corners | at least 0 | 0.119 | ns | typ | 0.119 | 0.119 | met | routed netlist |
 | Router violations of the routed trim logic | at most 0 | 0 |  | typ | 0 | 0 | met | routed netlist |
-| Largest adjacent-code step of the DAC's output current over its mean step, codes -31 to +31, every mismatch sample | at most 1.25 | 1.0657 |  | typ sample 4 | 1.0103 | 1.0657 | met on the schematic | schematic (DAC alone) |
+| Largest adjacent-code step of the DAC's output current over its mean step, codes -31 to +31, every mismatch sample | at most 1.25 | 1.0509 |  | typ sample 9 | 1.0082 | 1.0509 | met on the schematic | schematic (DAC alone) |
+| Worst error of the DAC's output current from 300 ns after en to the end of the record, codes +16, -16, +31 and -31 held, against the settled current | at most 1 | 1.8812 | % | fast_hot | 0.59559 | 1.8812 | missed on the schematic | schematic (DAC alone) |
+| DAC supply current with en low, iref flowing | at most 2 | 1.649 | uA | fast_hot | 1.5185 | 1.649 | met on the schematic | schematic (DAC alone) |
 | Final code, model against transistors | at most 1 | 1 | codes | slow_cold | 0 | 1 | met on the schematic | model against mixed |
-| Model's duty law at the transistors' final code against their trimmed duty, in percentage points | at most 0.25 | 0.12017 | % | fs_hot | 0.04009 | 0.12017 | met on the schematic | model against mixed |
+| Model's duty law at the transistors' final code against their trimmed duty, in percentage points | at most 0.25 | 0.067167 | % | typ | 0.015609 | 0.067167 | met on the schematic | model against mixed |
 | Detector offset referred to duty without mismatch, the share of the 0.8% design target left beside the worst mismatch sample (0.61% in the CI run on fb2fd63) | at least -0.2, at most 0.2 | -0.0125 | % | typ | -0.0125 | -0.0125 | met on the schematic | extracted |
-| From enable until the input buffer's bias is within 1 mV of its final value, typical corner | at most 100 | 22.639 | ns | typ | 22.639 | 22.639 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
+| From enable until the input buffer's bias is within 1 mV of its final value, typical corner | at most 100 | 22.613 | ns | typ | 22.613 | 22.613 | met on the schematic | mixed (buffer and DAC schematic, driver extracted as their load) |
 
 The drawn cells' own configurations, from the same run, each at typ, slow_cold and fast_hot on the extracted layout, DRC clean in the kit's KLayout deck and matched by LVS:
 
@@ -63,18 +65,20 @@ Figures of the cal bench (transistors, with the model beside them) and the trim 
 
 | Corner | Duty error after trim (%) | Untrimmed (%) | Final code | Model code | Model gap (points) | Law error (points) | Pout (dBm) | Efficiency (%) | H2 (dBc) | Untrimmed H2 (dBc) | Done (us) | Supply (mW) | Span up (%) | Span down (%) | Largest step (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.35 | 3.18 | -7.5 | -7.5 | 0.10 | 0.10 | 0.13 | 39.9 | -37.9 | -26.4 | 0.988 | 2.58 | 11.6 | 11.3 | 0.445 |
-| slow_cold | 0.10 | 4.08 | -8.5 | -7.5 | 0.52 | 0.05 | -1.29 | 41.9 | -30.3 | -23.6 | 0.994 | 1.77 | 15.4 | 14.3 | 0.512 |
-| fast_hot | 0.06 | 1.37 | -4.5 | -4.5 | 0.04 | 0.04 | 1.22 | 38.1 | -49.4 | -33.9 | 0.986 | 3.47 | 9.8 | 9.6 | 0.350 |
-| sf_hot | 0.02 | 2.09 | -4.5 | -4.5 | 0.08 | 0.08 | -1.06 | 39.3 | -38.3 | -29.6 | 0.994 | 1.99 | 13.9 | 13.4 | 0.460 |
-| fs_hot | 0.21 | 5.09 | -10.5 | -10.5 | 0.12 | 0.12 | -1.15 | 39.1 | -33.1 | -22.4 | 0.993 | 1.96 | 14.4 | 13.7 | 0.477 |
+| typ | 0.38 | 3.18 | -7.5 | -7.5 | 0.07 | 0.07 | 0.13 | 39.9 | -37.9 | -26.4 | 0.988 | 2.58 | 11.6 | 11.3 | 0.447 |
+| slow_cold | 0.07 | 4.08 | -8.5 | -7.5 | 0.49 | 0.02 | -1.29 | 41.9 | -30.2 | -23.6 | 0.994 | 1.78 | 15.4 | 14.2 | 0.512 |
+| fast_hot | 0.03 | 1.37 | -4.5 | -4.5 | 0.02 | 0.02 | 1.22 | 38.1 | -49.9 | -33.9 | 0.986 | 3.47 | 9.8 | 9.6 | 0.350 |
+| sf_hot | 0.06 | 2.09 | -4.5 | -4.5 | 0.04 | 0.04 | -1.06 | 39.2 | -38.3 | -29.6 | 0.994 | 2.00 | 13.9 | 13.4 | 0.460 |
+| fs_hot | 0.30 | 5.09 | -10.5 | -10.5 | 0.04 | 0.04 | -1.15 | 39.3 | -33.0 | -22.4 | 0.993 | 1.95 | 14.5 | 13.7 | 0.480 |
 
-- Every row of the specification is met at the five corners. The largest nominal trim step is 0.512% (slow_cold) and the smallest span 9.57% (down, fast_hot).
-- Against the CI run on commit fb2fd63, every figure of the cal transient is the same, since its deck and settings are. trim's settled windows moved the largest step from 0.532% to 0.512% (the 40 ns windows read it high) and the spans by at most 0.011%. The chain's trapezoidal rule moved the extremes of the mismatch set's untrimmed duty by 0.032 and 0.016 points (2.84% to 3.57% against 2.87% to 3.58%), towards the finer reference of the accuracy study at slow_cold and sf_hot (`doc/accuracy.md`, not run at typ). The detector offset of the mismatch set lies between -0.6125% and +0.3875% (before -0.61% and +0.41%), read now in halvings of 0.025% rather than 0.02%.
-- The model ends on the transistors' code at four corners and one code away at slow_cold (the `model_code` row allows one), where it was on it before. Its inputs from the stepped chain moved with the settled windows and the 20 ps limit, and the transistors' last decision at slow_cold has a margin of 0.067 points, so the model's last decision came out the other way there (`model_agreement` 0.52 points of its 0.7). At sf_hot the model now ends on the transistors' code. The duty law at the transistors' final code lies within 0.04 to 0.12 points of their trimmed duty (`model_law`, at most 0.25).
-- The DAC mismatch bench gives a largest adjacent step of 1.010 to 1.066 times the mean step over its 20 samples at typ.
+- Every row of the specification is met at the five corners except that the stretch row `mc_yield` was not measured at slow_cold: the operating point of one mismatch sample of model_mc's chain (seed 201, en high from the start) did not converge, so model_mc stopped there. signoff printed this as a note, not a failure, and it is listed in `signoff/pending` (`mc_yield_slow_cold`). Pulls on the helpers' floating nodes made that sample converge in scratch runs but broke the nominal stepped chain at slow_cold, or the reverse, so none was kept (`doc/design_notes.md`).
+- The DAC's start. Two helper amplifiers drive the unit gate lines to their references for 110 to 160 ns after en (`doc/design_notes.md`, "The DAC's bias lines are pulled after en"). The DAC enable bench reads a worst error from 300 ns after en of 0.60% (typ), 1.55% (slow_cold), 1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot). The row `dac_enable_error` (at most 1%) is not met and stays in `signoff/pending`. Before the change the source current was still 72% (typ) and 81% (slow_cold) low 300 ns after en, and the sink current up to 10% off (design-time runs of the same bench on the previous DAC). The DAC draws 1.52 to 1.65 uA with en low (`dac_idle_current`, at most 2 uA).
+- Against the CI run on commit a18d72e the final codes are the same at every corner, the model is on the transistors' code at four corners and one code away at slow_cold as before, and the trimmed duty moved by at most 0.09 points (fs_hot, 0.30% from 50%). The duty moves by at most 0.005 points from done to the end of the record (`drift_after_done_pct`, new in cal). trim's largest step is 0.512% (slow_cold) as before. The spans moved by up to 0.057% (up, slow_cold), most on the source side, whose codes no longer drift while pbias slews from VDD at the start of the bench.
+- `make source-side` (`doc/source_side.md`) runs cal at fast_hot and sf_hot with the untrimmed duty at 44.7% and 45.8% and en 2 ns before a cal_clk edge, so the search decides its bits on the source side. The transistors end on +21.5 and +11.5, the model on +21.5 and +10.5 (one code away after a last decision with 0.012 points of margin), and the duty moves by less than 0.001 points after done. Before the repair a weaker harmonic (h2 = -0.055) left the search at fast_hot 2.3% from 50%, with the model eight codes away.
+- The calibration supply after done draws 50.2 uA at typ, 60.2 uW at 1.2 V, which misses its budget of 50 uW by 10.2 uW. Both unit arrays run whenever en is high (49.9 uA in the CI run on commit a18d72e). Efficiency and total power, which are rows, are met with wide margin.
+- The DAC mismatch bench gives a largest adjacent step of 1.008 to 1.051 times the mean step over its 20 samples at typ.
 - The routed trim logic has 0.38 ns of setup slack and 0.12 ns of hold slack, with no router violation.
-- The accuracy study (`make accuracy`, `doc/accuracy.md`) compares the integration settings at slow_cold and sf_hot. trim, the cal transient and the stepped chain stay on gear, which holds every judged figure within 0.02 points and 0.1 dB of half the step limit. The chain and every detector search moved to the trapezoidal rule with trtol 1, which stays within 0.013 points of the finer references at half their CPU time (chain) or three quarters of it (detector).
+- The accuracy study (`make accuracy`, `doc/accuracy.md`, on commit a18d72e's DAC) compares the integration settings at slow_cold and sf_hot. trim, the cal transient and the stepped chain stay on gear. The chain and every detector search use the trapezoidal rule with trtol 1. It was not rerun with the helpers of the DAC's start.
 - `make trim-settling` (commit a078433, `doc/trim_runs.md`) doubles the settling in every trim window at sf_hot: every step moves by at most 0.011%.
 - With mismatch in the trim bench (`make trim-mc`, `doc/trim_runs.md`, commit 69fb3b1, the same trim circuit with the earlier 40 ns windows), 16 samples at sf_hot and slow_cold give a largest step of at most 0.543%.
 - With mismatch and the whole loop (`make loop`, `doc/loop_runs.md`, on an earlier commit with the old DAC), 24 samples at slow_cold, sf_hot and fs_hot end within 50 +- 0.77%, and a calibration whose en drops for 80 ns during the magnitude bits ends on the undisturbed code. It was not rerun with the new DAC.
@@ -119,28 +123,30 @@ make test
 | model/ | dpa_model.sv, the real-number model of the loop, and the runner that the cal and model_mc benches call |
 | tb/ | the logic testbench, the reset test and the script that runs them in Icarus and Verilator |
 | flow/ | the OpenROAD flow of dpa_sar: configuration, constraints and its script |
-| benches/ | ngspice decks (cal, the model's stepped chain, trim, chain, detector, stability, startup, the DAC's currents, and one for each drawn cell), measure.py, dac_steps.py, the cal and model_mc command benches with blocks.py, trim_codes.py, accuracy.sh (one run of the accuracy study) |
+| benches/ | ngspice decks (cal, the model's stepped chain, trim, chain, detector, stability, startup, the DAC's currents, the DAC's start from en, and one for each drawn cell), measure.py, dac_steps.py, dac_enable.py, the cal and model_mc command benches with blocks.py, trim_codes.py, accuracy.sh (one run of the accuracy study) |
 | signoff/ | dpa.toml with the locked dpa.limits.toml, one configuration for each drawn cell, loop.toml, trim_mc.toml, trim_settling.toml, crossed.toml and accuracy.toml for the recorded runs, pending |
 | tests/ | tests of the measurement, bench and datasheet scripts, their cases, planted faults |
-| doc/ | datasheet.md, design_review.rst, design_notes.md, layout.md, accuracy.md, loop_runs.md, trim_runs.md, crossed_corners.md, the plot and table scripts, plots |
+| doc/ | datasheet.md, design_review.rst, design_notes.md, layout.md, accuracy.md, source_side.md, loop_runs.md, trim_runs.md, crossed_corners.md, the plot and table scripts, plots |
 
 ## CPU time
 
-CPU time of each process in the CI run above, read every 15 s from the process times by a sampler run beside it (a run shorter than that may be missed, and each figure may be up to 15 s short). The fault runs are counted with their benches.
+CPU time of each process in the CI run above, read every 15 s from the process times by a sampler run beside it (a run shorter than that may be missed, and each figure may be up to 15 s short). The fault runs are counted with their benches. model_mc stopped at slow_cold after its second chain sample (see Results), so its chain samples count 2 runs.
 
 | Bench | Runs in CI | CPU minutes a run | Total CPU minutes |
 |---|---|---|---|
-| cal: calibration transient (1.12 us, gear, 25 ps limit) | 5, and 1 for a fault | 15.7 to 18.1 | 100.3 |
-| stepped chain for the model (in cal, and once in model_mc; 0.49 us, gear, 20 ps) | 6 and 1 | 3.2 to 4.3 | 26.2 |
-| detector search for the model (in cal, and the 10 samples of model_mc) | 6 and 10 | 0.5 to 1.1 | 12.8 |
-| chain samples of model_mc | 10 | 0.2 to 0.4 | 2.6 |
-| trim (63 codes in settled windows, 2.37 us, gear, 20 ps) | 5 | 15.7 to 19.3 | 86.0 |
-| chain (trapezoidal, 30 ps) | 20 mismatch samples | 0.3 to 0.5 | 9.0 |
-| dac | 20 mismatch samples | 0.0 to 0.2 | 2.6 |
-| detector (40 mismatch samples, 1 nominal at typ), and the nominal run for the fault long_divider_segment | 41 and 1 | 0.6 to 1.0 | 33.9 |
-| startup (5 corners), and typ for the fault long_feedback_resistor | 5 and 1 | 1.0 to 1.3 | 6.7 |
-| dpa_detector: detector_settling | 3 | 2.4 to 2.9 | 8.0 |
-| dpa_driver, dpa_output, dpa_comparator benches | 3 each | 0.2 to 0.5 | 2.0 |
-| every other sampled process (own tests, DRC, LVS, extraction, logic benches, flow, signoff) | | | 9.2 |
+| cal: calibration transient (1.12 us, gear, 25 ps limit) | 5, and 1 for a fault | 18.4 to 21.0 | 117.0 |
+| stepped chain for the model (in cal, and once in model_mc; 0.49 us, gear, 20 ps) | 6 and 1 | 4.6 to 5.4 | 35.4 |
+| detector search for the model (in cal, and the 10 samples of model_mc) | 6 and 10 | 0.7 to 1.0 | 14.2 |
+| chain samples of model_mc | 10 | 0.1 to 0.3 | 0.4 |
+| trim (63 codes in settled windows, 2.37 us, gear, 20 ps) | 5 | 21.5 to 22.5 | 109.3 |
+| chain (trapezoidal, 30 ps) | 20 mismatch samples | 0.5 to 0.8 | 12.7 |
+| dac | 20 mismatch samples | 0.3 to 0.7 | 11.1 |
+| dac_enable (four starts from en, DAC alone) | 5 | 0.4 to 0.6 | 2.5 |
+| detector (40 mismatch samples, 1 nominal at typ), and the nominal run for the fault long_divider_segment | 41 and 1 | 0.5 to 0.9 | 28.4 |
+| startup (5 corners), and typ for the fault long_feedback_resistor | 5 and 1 | 1.6 to 2.0 | 11.1 |
+| stability | 5 | 0.0 to 0.0 | 0.0 |
+| dpa_detector: detector_settling | 3 | 1.8 to 2.9 | 7.5 |
+| dpa_driver, dpa_output, dpa_comparator benches | 3 each | 0.1 to 0.5 | 2.6 |
+| every other sampled process (own tests, DRC, LVS, extraction, logic benches, flow, signoff) | | | 10.3 |
 
-The whole `.ci/run` took 55.1 minutes of wall time on 8 cores, with nothing else running but the sampler, and the sampled processes used 299.1 CPU-minutes (290.0 of them in simulations, against 370 in the CI run on commit fb2fd63, which counted simulations alone). The aims were 60 minutes and 250 CPU-minutes, with trim at most 9 CPU-minutes a corner, cal with its block runs at most 14, a detector search at most 0.6 and model_mc at most 12. The wall time is met. The CPU time is not: trim took 15.7 to 19.3 CPU-minutes a corner, cal with its block runs 20.7 to 23.2, a detector search 0.56 to 1.01 (0.81 on average) and model_mc 13.4, and the item stays in `signoff/pending` (`ci_time`). The accuracy study found that trim and the cal transient need gear at 20 and 25 ps to hold their figures, and that settled trim windows cannot be much shorter than before (`doc/accuracy.md`, `doc/design_notes.md`). The specification's checks ended 38.3 minutes into signoff's run, and its planted faults took 16.5 more, most of it one cal run under the swapped-comparator fault. A simulation's CPU time grows with what shares the cores (trim took 13.9 and 14.8 CPU-minutes in the accuracy study's runs, which shared the machine with fewer simulations), so the figures hold for this machine's 8 cores. At a packing of 0.75 the same CPU time takes about 100 minutes on 4 cores, which lands within 120, and about 199 on 2, which does not.
+The whole `.ci/run` took 69.3 minutes of wall time on 8 cores, with the sampler beside it and, in its first 6 minutes, the end of two cal runs of `make source-side`, and the sampled processes used 362.5 CPU-minutes (352.2 of them in simulations). The CI run on commit a18d72e took 55.1 minutes and 299.1 CPU-minutes. The aims were 60 minutes and 255 CPU-minutes, so both are missed, and `ci_time` stays in `signoff/pending`. The helpers of the DAC's start add 80 devices to the DAC's 81, and every bench that holds the DAC pays for them: trim took 21.5 to 22.5 CPU-minutes a corner against 15.7 to 19.3, the cal transients 117.0 CPU-minutes in all against 100.3, the stepped chain 35.4 against 26.2 and the DAC's mismatch bench 11.1 against 2.6. The specification's checks ended 48.5 minutes into signoff's run, and its planted faults took 20.4 more, most of it one cal run under the swapped-comparator fault. At a packing of 0.75 the same CPU time takes about 121 minutes on 4 cores, just over the 120 a landing allows, and about 242 on 2.

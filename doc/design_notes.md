@@ -318,3 +318,9 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Cost: the helpers add 80 devices to the DAC's 81. The chain bench at typ took 31 to 33 CPU-seconds against 22 to 27 with the old DAC (run side by side, design time), and every bench that holds the DAC pays in proportion. ngspice's `bypass` option changed neither the figures nor the CPU time of the chain, trim or cal with the kit's compiled models (design-time pairs at typ, slow_cold and sf_hot), so it is not used.
 - Not met: the enable row reads 0.60% (typ), 1.55% (slow_cold), 1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot) against 1% (schematic, `signoff sim` at each corner, design time). What is left is the helpers' offset at their release: the pbias helper's NMOS pair has little headroom at pbias = 0.47 V (slow_cold, 18 uA of tail) and its PMOS mirror runs at another density than the units at fast_hot (about 5 mV either way), and the nbias helper is within about 2 mV. After the join the joined lines settle with their diodes' time constants (near 170 and 280 ns), so what is left at the join is still there at 300 ns.
 
+## model_mc's chain at slow_cold lost its operating point
+
+- Seen in the CI run on commit e4fbdc1: at slow_cold the operating point of model_mc's chain sample with seed 201 (en high from the start) failed after gmin and source stepping ('timestep too small'), so model_mc stopped and the stretch row `mc_yield` was not measured there. The nominal stepped chain at slow_cold and the other corners converged.
+- Cause: with en high and the helpers off, several of the helpers' internal nodes (the pbias helper's tail and output, the nbias helper's output) are held only by off transistors, and the chain's operating point becomes fragile.
+- Tried (scratch operating points of the failing decks, design time): a pull-down on the nbias helper's output made seed 201 converge but broke the nominal stepped chain at slow_cold; weak pull-ups (0.15/10 um) on the pbias helper's tail and output fixed the nominal chain but not seed 201; `rshunt=1e12` fixed neither. None was kept, and the item is open in `signoff/pending`.
+

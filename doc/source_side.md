@@ -1,0 +1,34 @@
+# Calibration on the DAC's source side
+
+Every corner of the CI rows trims on the sink side, since the untrimmed duty lies above 50% there. `make source-side` runs the cal bench at fast_hot and sf_hot with the untrimmed duty pulled below 46%, so that the search decides its bits on the source side, and with en rising 2 ns before a cal_clk edge, which gives the earliest strobes that en allows.
+
+## Conditions
+
+- The carrier carries a second harmonic of 0.1 V in cosine phase (`--at h2=-0.1`, about 8 dB below the 250 mV carrier). It narrows the positive half-wave and lowers the untrimmed duty by 5 to 6 points. The fixed-seed mismatch samples of the chain bench spread the untrimmed duty by less than a point at typ (2.84% to 3.57% from 50% in the CI run on commit a18d72e), far from the 5 points needed.
+- en rises at 128 ns (`--at ten=128n`), 2 ns before the cal_clk edge at 130 ns.
+- The record runs to 1.25 us (`--at tstop=1.25u`), so that the drift after done is read over 16 carrier periods at each end.
+- Everything else is the cal bench of the CI rows: the drawn cells extracted, the buffer and the DAC schematic, and the model run on the same corner.
+
+## Results
+
+Run on the working tree of commit e4fbdc1 before it was committed, with the same files, on 2026-12-21 (`build/source_side.txt`).
+
+| Figure | fast_hot | sf_hot |
+|---|---|---|
+| Untrimmed duty (%) | 44.728 | 45.778 |
+| Final code, transistors | +21.5 | +11.5 |
+| Final code, model | +21.5 | +10.5 |
+| Trimmed duty (%) | 49.861 | 49.959 |
+| Model's duty law at the transistors' code against their duty (points) | 0.025 | 0.014 |
+| Duty drift from done to the end of the record (points) | -0.0003 | -0.0006 |
+| Smallest decision margin (points) | 0.0039 | 0.0123 |
+| done after en (us) | 0.888 | 0.896 |
+| Output power (dBm) | 1.22 | -1.06 |
+
+- Every row of the specification that the cal bench feeds is met at both corners, and so are `model_code` (at most one code) and `model_law`.
+- At sf_hot the model ends one code below the transistors. Their last decision had a margin of 0.012 points of duty, so the model's came out the other way (`doc/accuracy.md` on marginal decisions).
+- The duty moves by less than 0.001 points from done to the end of the record, against 0.05 allowed.
+
+## Before the DAC's start was repaired
+
+The same target with a weaker harmonic (`--at h2=-0.055`), run before the repair on the working tree of commit 5658593 plus the deck's h2 source, pulled the untrimmed duty only to 47.5% (fast_hot) and 48.5% (sf_hot). At fast_hot the search still ran on the source side while pbias slewed from VDD: it ended at +16.5 with the duty at 52.30% (the `function_typ` row missed, at most 2%), the model ended eight codes away, and the duty rose by 0.116 points after done. At sf_hot it ended at +4.5 with the model one code away.
