@@ -322,5 +322,5 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 - Seen in the CI run on commit e4fbdc1: at slow_cold the operating point of model_mc's chain sample with seed 201 (en high from the start) failed after gmin and source stepping ('timestep too small'), so model_mc stopped and the stretch row `mc_yield` was not measured there. The nominal stepped chain at slow_cold and the other corners converged.
 - Cause: with en high and the helpers off, several of the helpers' internal nodes (the pbias helper's tail and output, the nbias helper's output) are held only by off transistors, and the chain's operating point becomes fragile.
-- Tried (scratch operating points of the failing decks, design time): a pull-down on the nbias helper's output made seed 201 converge but broke the nominal stepped chain at slow_cold; weak pull-ups (0.15/10 um) on the pbias helper's tail and output fixed the nominal chain but not seed 201; `rshunt=1e12` fixed neither. None was kept, and the item is open in `signoff/pending`.
+- Tried (scratch operating points of the failing decks, design time): a pull-down on the nbias helper's output made seed 201 converge but broke the nominal stepped chain at slow_cold; weak pull-ups (0.15/10 um) on the pbias helper's tail and output fixed the nominal chain but not seed 201; a strong pull-up on the pbias helper's tail with the nbias pull-down fixed seeds 201 to 203 and 205 but not 204, and raised the enable row at slow_cold to 3.2%; `rshunt=1e12` fixed neither. None was kept, and the item is open in `signoff/pending`.
 
