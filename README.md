@@ -72,7 +72,7 @@ Figures of the cal bench (transistors, with the model beside them) and the trim 
 | fs_hot | 0.30 | 5.09 | -10.5 | -10.5 | 0.04 | 0.04 | -1.15 | 39.3 | -33.0 | -22.4 | 0.993 | 1.95 | 14.5 | 13.7 | 0.480 |
 
 - Every row of the specification is met at the five corners except that the stretch row `mc_yield` was not measured at slow_cold: the operating point of one mismatch sample of model_mc's chain (seed 201, en high from the start) did not converge, so model_mc stopped there. signoff printed this as a note, not a failure, and it is listed in `signoff/pending` (`mc_yield_slow_cold`). Pulls on the helpers' floating nodes made that sample converge in scratch runs but broke the nominal stepped chain at slow_cold, or the reverse, so none was kept (`doc/design_notes.md`).
-- The DAC's start. Two helper amplifiers drive the unit gate lines to their references for 110 to 160 ns after en (`doc/design_notes.md`, "The DAC's bias lines are pulled after en"). The DAC enable bench reads a worst error from 300 ns after en of 0.60% (typ), 1.55% (slow_cold), 1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot). The row `dac_enable_error` (at most 1%) is not met and stays in `signoff/pending`. Before the change the source current was still 72% (typ) and 81% (slow_cold) low 300 ns after en, and the sink current up to 10% off (design-time runs of the same bench on the previous DAC). The DAC draws 1.52 to 1.65 uA with en low (`dac_idle_current`, at most 2 uA).
+- The DAC's start. Two helper amplifiers drive the unit gate lines to their references for 110 to 160 ns after en (`doc/design_notes.md`, "The DAC's bias lines are pulled after en"). The DAC enable bench reads a worst error from 300 ns after en of 0.60% (typ), 1.55% (slow_cold), 1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot). The row `dac_enable_error` (at most 1%) is not met and stays in `signoff/pending`. Before the change the source current was still 72% (typ) and 81% (slow_cold) low 300 ns after en, and the sink current up to 10% off (design-time runs of the same bench on the previous DAC, schematic). The DAC draws 1.52 to 1.65 uA with en low (`dac_idle_current`, at most 2 uA).
 - Against the CI run on commit a18d72e the final codes are the same at every corner, the model is on the transistors' code at four corners and one code away at slow_cold as before, and the trimmed duty moved by at most 0.09 points (fs_hot, 0.30% from 50%). The duty moves by at most 0.005 points from done to the end of the record (`drift_after_done_pct`, new in cal). trim's largest step is 0.512% (slow_cold) as before. The spans moved by up to 0.057% (up, slow_cold), most on the source side, whose codes no longer drift while pbias slews from VDD at the start of the bench.
 - `make source-side` (`doc/source_side.md`) runs cal at fast_hot and sf_hot with the untrimmed duty at 44.7% and 45.8% and en 2 ns before a cal_clk edge, so the search decides its bits on the source side. The transistors end on +21.5 and +11.5, the model on +21.5 and +10.5 (one code away after a last decision with 0.012 points of margin), and the duty moves by less than 0.001 points after done. Before the repair a weaker harmonic (h2 = -0.055) left the search at fast_hot 2.3% from 50%, with the model eight codes away.
 - The calibration supply after done draws 50.2 uA at typ, 60.2 uW at 1.2 V, which misses its budget of 50 uW by 10.2 uW. Both unit arrays run whenever en is high (49.9 uA in the CI run on commit a18d72e). Efficiency and total power, which are rows, are met with wide margin.

@@ -324,3 +324,8 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Cause: with en high and the helpers off, several of the helpers' internal nodes (the pbias helper's tail and output, the nbias helper's output) are held only by off transistors, and the chain's operating point becomes fragile.
 - Tried (scratch operating points of the failing decks, design time): a pull-down on the nbias helper's output made seed 201 converge but broke the nominal stepped chain at slow_cold; weak pull-ups (0.15/10 um) on the pbias helper's tail and output fixed the nominal chain but not seed 201; a strong pull-up on the pbias helper's tail with the nbias pull-down fixed seeds 201 to 203 and 205 but not 204, and raised the enable row at slow_cold to 3.2%; `rshunt=1e12` fixed neither. None was kept, and the item is open in `signoff/pending`.
 
+## cal's drift window did not fit the CI record
+
+- Seen in `signoff sim` runs of cal at typ, fast_hot and slow_cold on the new DAC (design time): each transient finished, but cal.py stopped with 'the record ends too soon after done to judge the drift', so the runs gave no figures. The first version of `drift_after_done_pct` compared two windows of 16 carrier periods, 79 ns in all, and the CI record holds only about 70 ns after done plus its 30 ns of settling.
+- Fix: the windows take 16 periods where the record allows and as many as fit otherwise, at least 8, below which the measurement still fails. The figures of the three runs were recomputed from their files with the fixed script, and a test covers the shorter record.
+
