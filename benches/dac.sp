@@ -3,6 +3,14 @@ dpa trim DAC output current at every code, half unit off
 * SUPPLY
 vcal vdd_cal 0 {vdd}
 
+* SOLVER
+* No operating point of this DAC converges by plain Newton iteration from the
+* starting guess, so every one fell back to gmin stepping after the full
+* iteration limit. Going to gmin stepping at once gives the same currents
+* (within 4e-8 of each other at typ, design-time pair) for about three
+* quarters of the CPU time.
+.options noopiter
+
 * CODES THROUGH KIT BUFFERS
 * The control loop below alters these sources, one operating point a code.
 ven en_src 0 {vdd}

@@ -316,13 +316,28 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
   - A timer on iref kicked the reference by about 4 mV at en, and a timer on nbias ran at a speed set by the sink kick, so each code released at its own time. An RC timer in rhigh spread from 123 to 404 ns over the corners.
 - A pull-down on the low helper's tail node (Mtn_off) was added after the stepped chain's operating point at slow_cold failed with en high ('timestep too small'): the helpers' internal nodes floated with the helpers off. Pulling the tail node alone made the operating point converge and raised the enable row by 0.05 to 0.21 points.
 - Cost: the helpers add 80 devices to the DAC's 81. The chain bench at typ took 31 to 33 CPU-seconds against 22 to 27 with the old DAC (run side by side, design time), and every bench that holds the DAC pays in proportion. ngspice's `bypass` option changed neither the figures nor the CPU time of the chain, trim or cal with the kit's compiled models (design-time pairs at typ, slow_cold and sf_hot), so it is not used.
-- Not met: the enable row reads 0.60% (typ), 1.55% (slow_cold), 1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot) against 1% (schematic, `signoff sim` at each corner, design time). What is left is the helpers' offset at their release: the pbias helper's NMOS pair has little headroom at pbias = 0.47 V (slow_cold, 18 uA of tail) and its PMOS mirror runs at another density than the units at fast_hot (about 5 mV either way), and the nbias helper is within about 2 mV. After the join the joined lines settle with their diodes' time constants (near 170 and 280 ns), so what is left at the join is still there at 300 ns.
+- Not met with this version (the next two notes hold the repair): the enable row read 0.60% (typ), 1.55% (slow_cold), 1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot) against 1% (schematic, `signoff sim` at each corner, design time). What is left is the helpers' offset at their release: the pbias helper's NMOS pair has little headroom at pbias = 0.47 V (slow_cold, 18 uA of tail) and its PMOS mirror runs at another density than the units at fast_hot (about 5 mV either way), and the nbias helper is within about 2 mV. After the join the joined lines settle with their diodes' time constants (near 170 and 280 ns), so what is left at the join is still there at 300 ns.
 
 ## model_mc's chain at slow_cold lost its operating point
 
 - Seen in the CI run on commit e4fbdc1: at slow_cold the operating point of model_mc's chain sample with seed 201 (en high from the start) failed after gmin and source stepping ('timestep too small'), so model_mc stopped and the stretch row `mc_yield` was not measured there. The nominal stepped chain at slow_cold and the other corners converged.
-- Cause: with en high and the helpers off, several of the helpers' internal nodes (the pbias helper's tail and output, the nbias helper's output) are held only by off transistors, and the chain's operating point becomes fragile.
-- Tried (scratch operating points of the failing decks, design time): a pull-down on the nbias helper's output made seed 201 converge but broke the nominal stepped chain at slow_cold; weak pull-ups (0.15/10 um) on the pbias helper's tail and output fixed the nominal chain but not seed 201; a strong pull-up on the pbias helper's tail with the nbias pull-down fixed seeds 201 to 203 and 205 but not 204, and raised the enable row at slow_cold to 3.2%; `rshunt=1e12` fixed neither. None was kept, and the item is open in `signoff/pending`.
+- First reading of the cause, shown wrong later: with en high and the helpers off, several of the helpers' internal nodes (the pbias helper's tail and output, the nbias helper's output) are held only by off transistors, and the chain's operating point becomes fragile.
+- Tried (scratch operating points of the failing decks, design time): a pull-down on the nbias helper's output made seed 201 converge but broke the nominal stepped chain at slow_cold; weak pull-ups (0.15/10 um) on the pbias helper's tail and output fixed the nominal chain but not seed 201; a strong pull-up on the pbias helper's tail with the nbias pull-down fixed seeds 201 to 203 and 205 but not 204, and raised the enable row at slow_cold to 3.2%; `rshunt=1e12` fixed neither. None was kept. The cause was the start logic's latch, not these nodes (the note after next).
+
+## The helpers' own charge moved their references
+
+- Seen in scratch transients of the DAC alone in the enable bench (design time, schematic, the five corners, the lines and the helpers' nodes recorded) on the DAC of commit e4fbdc1: at en the replica pref fell by 35 to 40 mV (0.4715 to 0.4361 V at slow_cold, 0.8304 to 0.7906 V at fast_hot) and was still 5 to 7 mV low when the helpers let go about 130 ns later, so the pbias helper copied a reference that was itself off. When the helpers powered down after the join, iref and nbias fell by about 2 mV and pref rose by 3 to 10 mV, on lines that then settle with the diodes' 170 and 280 ns.
+- Cause: three devices with their gates on the references changed state at en and again at the power-down: the timer's source unit (2.5/10 um on pref, from triode to saturation at en), the pbias helper's NMOS pair on pref, whose tail node fell from about 0.86 to 0.2 V as its tail switched on, and the helpers' tails, each biased from the other line (the nbias helper's tail on pbias, the pbias helper's 25/2 um tail on nbias), which went into triode when their series switches opened.
+- Tried (scratch variants, design time): an NMOS timer on iref (its trip moved from 28 to 325 ns over the variants and corners); pairs of 8 and 16 um (less charge, but the pbias helper could not pull pbias down to 0.47 V at slow_cold, up to 3.4% left); tails of small area (the source side rose to 3%); tails switched at the gate instead of in series (up to 9% and a lost operating point); longer mirror loads (5.2% at fast_hot); a pull-up on the pbias helper's output (the operating point failed in three of six chain decks at slow_cold).
+- Fix: the timer device shrinks to 0.5/2 um (1 um^2 of gate on pref instead of 25), each helper keeps a trickle through its pair when off (about 0.1 uA from nbias for the pbias helper, 30 nA from pref for the nbias helper), so its pair turns on and off in weak inversion with little charge, the pairs go from 0.13 to 0.25 um for gain, and Ct from 10 to 8.5 um square, so the release comes 99 to 130 ns after en and the power-down 124 to 163 ns. The trip latch goes (see the next note). At en pref now moves by less than 1 mV.
+- Result (DAC alone, design time, schematic): the worst error from 300 ns after en reads 0.37% (typ), 0.92% (slow_cold), 0.36% (fast_hot), 0.78% (fs_hot) and 0.58% (sf_hot) against 1%; the DAC draws 1.63 to 1.91 uA with en low against 2 uA. Ct is the sensitive value: 8 and 9 um square read up to 1.08% and 1.55%. slow_cold keeps the least margin.
+
+## The start logic's latch made the operating point fragile
+
+- Seen in scratch operating points (design time) of model_mc's chain decks at slow_cold (seeds 201 to 205 and the nominal stepped chain) with variants of the DAC: the DAC of commit e4fbdc1 failed seed 201; with the helpers removed altogether it still failed seed 201, and with the start logic replaced by fixed levels every deck converged, with or without the helpers.
+- Cause: the timer's trip was latched (hold = en and t1 set tnode and steered the timer unit to vss), a loop with positive gain whose state with en high gmin and source stepping did not always find, and the pseudo-transient fallback then stopped with en still low.
+- Fix: no latch. With the small timer device its run into triode after the trip puts no charge worth counting on pref, so the timer runs while en is high and tnode ends at VDD, and twelve devices go (the hold gate and the tr_b gate). With the trickles, the helpers' internal nodes are set by currents when off, and Mtn_off goes. Every one of the six chain decks and the 20 operating points of the enable bench at the five corners converged without a fallback (design time). The DAC has 150 devices against 161.
+
 
 ## cal's drift window did not fit the CI record
 
