@@ -11,24 +11,29 @@ Every corner of the CI rows trims on the sink side, since the untrimmed duty lie
 
 ## Results
 
-Run on the working tree of commit e4fbdc1 before it was committed, with the same files, on 2026-12-21 (`build/source_side.txt`).
+Run on the working tree of commit a8050d0 before it was committed, with the same DAC schematic and benches, on 2026-12-21 (`build/source_side.txt`). The first record, on commit e4fbdc1's DAC, gave the same final codes (see the end of this page).
 
 | Figure | fast_hot | sf_hot |
 |---|---|---|
-| Untrimmed duty (%) | 44.728 | 45.778 |
+| Untrimmed duty (%) | 44.728 | 45.779 |
 | Final code, transistors | +21.5 | +11.5 |
 | Final code, model | +21.5 | +10.5 |
-| Trimmed duty (%) | 49.861 | 49.959 |
-| Model's duty law at the transistors' code against their duty (points) | 0.025 | 0.014 |
-| Duty drift from done to the end of the record (points) | -0.0003 | -0.0006 |
-| Smallest decision margin (points) | 0.0039 | 0.0123 |
+| Trimmed duty (%) | 49.861 | 49.967 |
+| Model's duty law at the transistors' code against their duty (points) | 0.026 | 0.006 |
+| Duty drift from done to the end of the record (points) | +0.0016 | +0.0035 |
+| Smallest decision margin (points) | 0.0032 | 0.0288 |
 | done after en (us) | 0.888 | 0.896 |
 | Output power (dBm) | 1.22 | -1.06 |
+| Calibration supply after done (uA) | 51.1 | 49.7 |
 
 - Every row of the specification that the cal bench feeds is met at both corners, and so are `model_code` (at most one code) and `model_law`.
-- At sf_hot the model ends one code below the transistors. Their last decision had a margin of 0.012 points of duty, so the model's came out the other way (`doc/accuracy.md` on marginal decisions).
-- The duty moves by less than 0.001 points from done to the end of the record, against 0.05 allowed.
+- At sf_hot the model ends one code below the transistors, within the row. The smallest margin of the transistors' decisions there was 0.029 points of duty; the model's law decides the same bit the other way (`doc/accuracy.md` on marginal decisions).
+- The duty moves by at most 0.0035 points from done to the end of the record, against 0.05 allowed.
 
 ## Before the DAC's start was repaired
 
 The same target with a weaker harmonic (`--at h2=-0.055`), run before the repair on the working tree of commit 5658593 plus the deck's h2 source, pulled the untrimmed duty only to 47.5% (fast_hot) and 48.5% (sf_hot). At fast_hot the search still ran on the source side while pbias slewed from VDD: it ended at +16.5 with the duty at 52.30% (the `function_typ` row missed, at most 2%), the model ended eight codes away, and the duty rose by 0.116 points after done. At sf_hot it ended at +4.5 with the model one code away.
+
+## On the first version of the DAC's start
+
+On commit e4fbdc1's DAC (helpers without the trickle, the latched timer) the same target gave +21.5 and +11.5 on the transistors and +21.5 and +10.5 on the model, a trimmed duty of 49.861% and 49.959%, and a drift after done of -0.0003 and -0.0006 points.
