@@ -9,7 +9,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 | Block | Made as | Function |
 |---|---|---|
 | dpa_buffer | xschem | AC-coupled inverter, self-biased through an rppd feedback resistor; the DAC current enters its gate through an rppd isolation resistor |
-| dpa_dac | xschem | a PMOS source array and an NMOS sink array, each of binary units 1 to 16 and a half unit at 0.5 uA, biased from the 10 uA reference and steered at the drains; the sign bit picks the array that reaches the buffer's gate. For about 110 to 160 ns after en two helper amplifiers drive the unit gate lines to the iref diode and to a 1.5 uA replica of the source diode, then leave them and power down |
+| dpa_dac | xschem | a PMOS source array and an NMOS sink array, each of binary units 1 to 16 and a half unit at 0.5 uA, biased from the 10 uA reference and steered at the drains; the sign bit picks the array that reaches the buffer's gate. For about 100 to 130 ns after en two helper amplifiers drive the unit gate lines to the iref diode and to a 1.5 uA replica of the source diode, then leave them and power down to a trickle |
 | dpa_driver | xschem, drawn | tapered inverters, the last stage split so that the output gates switch with a short dead time |
 | dpa_output | xschem, drawn | 70 um NMOS and 195 um PMOS inverter, shunt cap_cmim at sw, 3 x 66 um DC-block cap_cmim to rf_out |
 | dpa_detector | xschem, drawn | rppd divider to VDD/2, two matched two-pole rppd/cap_cmim filters, clamps that open the detector with en low or after done |

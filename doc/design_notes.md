@@ -330,13 +330,16 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Cause: three devices with their gates on the references changed state at en and again at the power-down: the timer's source unit (2.5/10 um on pref, from triode to saturation at en), the pbias helper's NMOS pair on pref, whose tail node fell from about 0.86 to 0.2 V as its tail switched on, and the helpers' tails, each biased from the other line (the nbias helper's tail on pbias, the pbias helper's 25/2 um tail on nbias), which went into triode when their series switches opened.
 - Tried (scratch variants, design time): an NMOS timer on iref (its trip moved from 28 to 325 ns over the variants and corners); pairs of 8 and 16 um (less charge, but the pbias helper could not pull pbias down to 0.47 V at slow_cold, up to 3.4% left); tails of small area (the source side rose to 3%); tails switched at the gate instead of in series (up to 9% and a lost operating point); longer mirror loads (5.2% at fast_hot); a pull-up on the pbias helper's output (the operating point failed in three of six chain decks at slow_cold).
 - Fix: the timer device shrinks to 0.5/2 um (1 um^2 of gate on pref instead of 25), each helper keeps a trickle through its pair when off (about 0.1 uA from nbias for the pbias helper, 30 nA from pref for the nbias helper), so its pair turns on and off in weak inversion with little charge, the pairs go from 0.13 to 0.25 um for gain, and Ct from 10 to 8.5 um square, so the release comes 99 to 130 ns after en and the power-down 124 to 163 ns. The trip latch goes (see the next note). At en pref now moves by less than 1 mV.
-- Result (DAC alone, design time, schematic): the worst error from 300 ns after en reads 0.37% (typ), 0.92% (slow_cold), 0.36% (fast_hot), 0.78% (fs_hot) and 0.58% (sf_hot) against 1%; the DAC draws 1.63 to 1.91 uA with en low against 2 uA. Ct is the sensitive value: 8 and 9 um square read up to 1.08% and 1.55%. slow_cold keeps the least margin.
+- Result of that step (DAC alone, design time, schematic): the worst error from 300 ns after en read 0.37% (typ), 0.92% (slow_cold), 0.36% (fast_hot), 0.78% (fs_hot) and 0.58% (sf_hot) against 1%. Ct is the sensitive value: 8 and 9 um square read up to 1.08% and 1.55%.
+- What was left at slow_cold was the power-down: the pbias helper's pair went from about 18 uA to its 0.1 uA trickle, its tail node rose by 0.15 V, and pref jumped by 11 mV just as it joined pbias (2 mV on the joined line, -1.8% at 180 ns).
+- Second step: each helper gets a second trickle of about 1 uA that flows only while en is high (0.5/4 um on nbias for the pbias helper, 0.5/1 um on pref for the nbias helper, each behind a switch on en), so the power-down moves the pair's current by a factor near 10 instead of 100. Tried beside it: 1/4 and 1/2 um for the pbias helper's (worst 0.65% and 0.76%) and 1/1 um for the nbias helper's (the same as 0.5/1 um).
+- Result (DAC alone, `signoff sim` of the enable bench at each corner, design time, schematic): 0.37% (typ), 0.55% (slow_cold), 0.57% (fast_hot), 0.58% (fs_hot) and 0.22% (sf_hot) against 1%; 1.63 to 1.90 uA with en low against 2 uA. The second trickles add about 1.7 uA to the calibration supply after done at typ (1.3 to 2.1 uA over typ, slow_cold and fast_hot).
 
 ## The start logic's latch made the operating point fragile
 
 - Seen in scratch operating points (design time) of model_mc's chain decks at slow_cold (seeds 201 to 205 and the nominal stepped chain) with variants of the DAC: the DAC of commit e4fbdc1 failed seed 201; with the helpers removed altogether it still failed seed 201, and with the start logic replaced by fixed levels every deck converged, with or without the helpers.
 - Cause: the timer's trip was latched (hold = en and t1 set tnode and steered the timer unit to vss), a loop with positive gain whose state with en high gmin and source stepping did not always find, and the pseudo-transient fallback then stopped with en still low.
-- Fix: no latch. With the small timer device its run into triode after the trip puts no charge worth counting on pref, so the timer runs while en is high and tnode ends at VDD, and twelve devices go (the hold gate and the tr_b gate). With the trickles, the helpers' internal nodes are set by currents when off, and Mtn_off goes. Every one of the six chain decks and the 20 operating points of the enable bench at the five corners converged without a fallback (design time). The DAC has 150 devices against 161.
+- Fix: no latch. With the small timer device its run into triode after the trip puts no charge worth counting on pref, so the timer runs while en is high and tnode ends at VDD, and twelve devices go (the hold gate and the tr_b gate). With the trickles, the helpers' internal nodes are set by currents when off, and Mtn_off goes. Every one of the six chain decks and the 20 operating points of the enable bench at the five corners converged without a fallback (design time). With S1 reduced to one NMOS, S2 driven by t_late itself and the join gate gone, and the two gated trickles added, the DAC has 145 devices against 161.
 
 
 ## cal's drift window did not fit the CI record

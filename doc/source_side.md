@@ -11,24 +11,24 @@ Every corner of the CI rows trims on the sink side, since the untrimmed duty lie
 
 ## Results
 
-Run on the working tree of commit a8050d0 before it was committed, with the same DAC schematic and benches, on 2026-12-21 (`build/source_side.txt`). The first record, on commit e4fbdc1's DAC, gave the same final codes (see the end of this page).
+Run on commit 8de458e, on 2026-12-21 (`build/source_side.txt`). Commit a8050d0, without the helpers' second trickles, gave the same final codes with a drift after done of +0.0016 and +0.0035 points, and the first record, on commit e4fbdc1's DAC, the same codes again (see the end of this page).
 
 | Figure | fast_hot | sf_hot |
 |---|---|---|
-| Untrimmed duty (%) | 44.728 | 45.779 |
+| Untrimmed duty (%) | 44.730 | 45.779 |
 | Final code, transistors | +21.5 | +11.5 |
 | Final code, model | +21.5 | +10.5 |
-| Trimmed duty (%) | 49.861 | 49.967 |
-| Model's duty law at the transistors' code against their duty (points) | 0.026 | 0.006 |
-| Duty drift from done to the end of the record (points) | +0.0016 | +0.0035 |
-| Smallest decision margin (points) | 0.0032 | 0.0288 |
+| Trimmed duty (%) | 49.866 | 49.967 |
+| Model's duty law at the transistors' code against their duty (points) | 0.031 | 0.007 |
+| Duty drift from done to the end of the record (points) | -0.0005 | +0.0012 |
+| Smallest decision margin (points) | 0.0062 | 0.0311 |
 | done after en (us) | 0.888 | 0.896 |
 | Output power (dBm) | 1.22 | -1.06 |
-| Calibration supply after done (uA) | 51.1 | 49.7 |
+| Calibration supply after done (uA) | 53.2 | 51.5 |
 
 - Every row of the specification that the cal bench feeds is met at both corners, and so are `model_code` (at most one code) and `model_law`.
-- At sf_hot the model ends one code below the transistors, within the row. The smallest margin of the transistors' decisions there was 0.029 points of duty; the model's law decides the same bit the other way (`doc/accuracy.md` on marginal decisions).
-- The duty moves by at most 0.0035 points from done to the end of the record, against 0.05 allowed.
+- At sf_hot the model ends one code below the transistors, within the row. The smallest margin of the transistors' decisions there was 0.031 points of duty, and the model's own search is not recorded bit by bit, so which decision parted them was not read.
+- The duty moves by at most 0.0012 points from done to the end of the record, against 0.05 allowed.
 
 ## Before the DAC's start was repaired
 
