@@ -313,10 +313,12 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        sign-off. Aimed at 60 minutes and 250 CPU-minutes.
      - The README's CPU table from the CI run on commit a18d72e:
        55.1 minutes and 299.1 sampled CPU-minutes, every configuration
-       SIGNOFF PASS. The CI run on commit e4fbdc1, with the helpers of the
-       DAC's start (80 more devices in every bench that holds the DAC), took
-       69.3 minutes and 362.5 CPU-minutes against 60 and 255. Both are
-       missed and stay in ``signoff/pending`` with the figures of each bench.
+       SIGNOFF PASS. The CI run on commit e4fbdc1, with the first helpers of
+       the DAC's start, took 69.3 minutes and 362.5 CPU-minutes; the one on
+       commit a6d3585, with the DAC at 145 devices and no latch in its start
+       logic, 59.4 minutes and 304.0 CPU-minutes against 60 and 255. The
+       wall time is met; the CPU time is missed and stays in
+       ``signoff/pending`` with the figures of each bench.
    * - W2
      - The DAC's source side was unsettled while the search used it: pbias
        slewed from VDD at 4 uA, the source current was 42% low 450 ns after
@@ -324,17 +326,20 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        ended two codes from the model.
      - high
      - The source units sit on pbias alone, and a helper amplifier drives
-       pbias from VDD to a 1.5 uA replica of the source diode for 110 to
-       160 ns after en, then leaves it through a slowly opened switch before
-       pbias joins the replica.
+       pbias from VDD to a 1.5 uA replica of the source diode for 100 to
+       130 ns after en, then leaves it through a slowly opened switch before
+       pbias joins the replica. The helper keeps a trickle through its pair
+       when off, so its turn-on and power-down put little charge on the
+       replica, and the pull timer is a 0.5/2 um device without a latch.
      - The DAC enable bench and its row ``dac_enable_error`` (at most 1% from
-       300 ns after en, codes +16, -16, +31 and -31): exist, not met. In the
-       CI run on commit e4fbdc1 it read 0.60% (typ), 1.55% (slow_cold),
-       1.88% (fast_hot), 0.72% (sf_hot) and 1.42% (fs_hot), against 72%
-       (typ) before the change; the helpers' offsets at their release are
-       left (``doc/design_notes.md``). ``make source-side`` runs cal at fast_hot and sf_hot with the
-       untrimmed duty below 46% and en 2 ns before a cal_clk edge
-       (``doc/source_side.md``): exists.
+       300 ns after en, codes +16, -16, +31 and -31): exist, met. In the CI
+       run on commit a6d3585 it read 0.37% (typ), 0.55% (slow_cold), 0.57% (fast_hot),
+       0.22% (sf_hot) and 0.58% (fs_hot), against 72% (typ) before the
+       helpers and 0.60% to 1.88% with the first version of them
+       (``doc/design_notes.md``). ``make source-side`` runs cal at fast_hot
+       and sf_hot with the untrimmed duty below 46% and en 2 ns before a
+       cal_clk edge (``doc/source_side.md``, commit 8de458e): exists, the
+       model within one code of the transistors at both corners.
    * - W3
      - The sink side's start rested on a 0.95 pF capacitor sized against the
        charge the sink drains push onto the iref line at en, a charge that
@@ -344,19 +349,19 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        iref diode, and a second helper holds nbias at the diode's voltage
        while the drains rise, then leaves it the same way.
      - ``dac_enable_error`` judges both sides on the schematic now and on the
-       drawn DAC later: exists, not met. The sink codes read 0.08% to 1.55%
-       in the CI run on commit e4fbdc1.
+       drawn DAC later: exists, met on the schematic in the CI run on commit
+       a6d3585.
    * - W4
      - Holding the unit drains at their operating points while en is low
        would have cost 15.75 uA or repeated W2.
      - high
      - No drain is held. The lines are pulled for a fixed time after en by
        helpers that draw current only during the pull, and the DAC's supply
-       with en low is the replica's 1.5 uA. The datasheet asks for iref to
-       flow at least 6 us before en.
+       with en low is the replica's 1.5 uA and the helpers' trickles. The
+       datasheet asks for iref to flow at least 6 us before en.
      - The row ``dac_idle_current`` (at most 2 uA with en low, every
-       corner): exists, met with 1.52 to 1.65 uA in the CI run on commit
-       e4fbdc1.
+       corner): exists, met with 1.63 to 1.90 uA in the CI run on commit
+       a6d3585.
    * - W5
      - The 400 ns point was taken at one phase of en against cal_clk,
        while en just before a cal_clk edge puts the b4 strobe at 375 ns.

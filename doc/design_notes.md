@@ -340,6 +340,7 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 - Seen in scratch operating points (design time) of model_mc's chain decks at slow_cold (seeds 201 to 205 and the nominal stepped chain) with variants of the DAC: the DAC of commit e4fbdc1 failed seed 201; with the helpers removed altogether it still failed seed 201, and with the start logic replaced by fixed levels every deck converged, with or without the helpers.
 - Cause: the timer's trip was latched (hold = en and t1 set tnode and steered the timer unit to vss), a loop with positive gain whose state with en high gmin and source stepping did not always find, and the pseudo-transient fallback then stopped with en still low.
 - Fix: no latch. With the small timer device its run into triode after the trip puts no charge worth counting on pref, so the timer runs while en is high and tnode ends at VDD, and twelve devices go (the hold gate and the tr_b gate). With the trickles, the helpers' internal nodes are set by currents when off, and Mtn_off goes. Every one of the six chain decks and the 20 operating points of the enable bench at the five corners converged without a fallback (design time). With S1 reduced to one NMOS, S2 driven by t_late itself and the join gate gone, and the two gated trickles added, the DAC has 145 devices against 161.
+- In the CI run on commit a6d3585 every configuration ended SIGNOFF PASS, model_mc measured its yield at slow_cold (100%), and the benches that hold the DAC cost less than in the run on e4fbdc1 (trim 16.8 to 18.3 CPU-minutes a corner against 21.5 to 22.5, the cal transients 95.5 CPU-minutes in all against 117.0, the DAC's mismatch bench 8.5 against 11.1 with `noopiter`). The whole run took 59.4 minutes and 304.0 CPU-minutes.
 
 
 ## cal's drift window did not fit the CI record
