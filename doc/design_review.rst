@@ -333,7 +333,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        replica, and the pull timer is a 0.5/2 um device without a latch.
      - The DAC enable bench and its row ``dac_enable_error`` (at most 1% from
        300 ns after en, codes +16, -16, +31 and -31): exist, met. In the CI
-       run on commit a6d3585 it read 0.37% (typ), 0.55% (slow_cold), 0.57% (fast_hot),
+       run on commit a6d3585, on the schematic, it read 0.37% (typ), 0.55% (slow_cold), 0.57% (fast_hot),
        0.22% (sf_hot) and 0.58% (fs_hot), against 72% (typ) before the
        helpers and 0.60% to 1.88% with the first version of them
        (``doc/design_notes.md``). ``make source-side`` runs cal at fast_hot
@@ -360,7 +360,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        with en low is the replica's 1.5 uA and the helpers' trickles. The
        datasheet asks for iref to flow at least 6 us before en.
      - The row ``dac_idle_current`` (at most 2 uA with en low, every
-       corner): exists, met with 1.63 to 1.90 uA in the CI run on commit
+       corner): exists, met on the schematic with 1.63 to 1.90 uA in the CI run on commit
        a6d3585.
    * - W5
      - The 400 ns point was taken at one phase of en against cal_clk,
@@ -384,7 +384,7 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        configurations start when its planted faults do, whose longest run
        (one cal) otherwise leaves the other cores idle. The CI run on commit
        a078433, before these two changes, took 61.6 minutes with its last 17
-       held by that cal run alone. The CI run on commit a18d72e took 55.1 minutes: the specification's checks ended at 38.3 minutes and its planted faults took 16.5 more, with the three short configurations inside that time. At a packing of 0.75 its 299 CPU-minutes take about 100 minutes on 4 cores, which lands, and about 200 on 2, which does not.
+       held by that cal run alone. The CI run on commit a18d72e took 55.1 minutes: the specification's checks ended at 38.3 minutes and its planted faults took 16.5 more, with the three short configurations inside that time. At a packing of 0.75 its 299 CPU-minutes take about 100 minutes on 4 cores, which lands, and about 200 on 2, which does not. The CI run on commit a6d3585 took 59.4 minutes: the specification's checks ended at 39.8 minutes and its planted faults took 18.8 more; its 304.0 CPU-minutes take about 101 minutes on 4 cores at the same packing.
    * - W7
      - The divider-segment fault moved only the detector offset, whose
        binding row runs 40 searches, and no short row existed for it.

@@ -74,7 +74,7 @@ Figures of the cal bench (transistors, with the model beside them) and the trim 
 - Every row of the specification is met at the five corners, and the stretch row `mc_yield`, judged at slow_cold, was measured this time (100%). In the CI run on commit e4fbdc1 one mismatch sample of model_mc's chain lost its operating point at slow_cold; the cause was a latch in the start logic of the DAC, which is gone (`doc/design_notes.md`, "The start logic's latch made the operating point fragile").
 - The DAC's start. Two helper amplifiers drive the unit gate lines to their references for 100 to 130 ns after en, then leave them and fall back to a trickle (`doc/design_notes.md`, "The helpers' own charge moved their references"). The DAC enable bench reads a worst error from 300 ns after en of 0.37% (typ), 0.55% (slow_cold), 0.57% (fast_hot), 0.22% (sf_hot) and 0.58% (fs_hot) against 1% (`dac_enable_error`), against 0.60% to 1.88% in the CI run on commit e4fbdc1 and 72% (typ) before the helpers. The DAC draws 1.63 to 1.90 uA with en low (`dac_idle_current`, at most 2 uA): the replica's 1.5 uA and the helpers' trickles.
 - Against the CI run on commit e4fbdc1 the final codes are the same at every corner, the model is on the transistors' code at four corners and one code away at slow_cold as before, and the trimmed duty moved by at most 0.02 points (fs_hot). The duty moves by at most 0.013 points from done to the end of the record (`drift_after_done_pct`, slow_cold; 0.005 in the run on e4fbdc1). trim's largest step is 0.512% (slow_cold) as before, and the spans are the same to 0.1%.
-- `make source-side` (`doc/source_side.md`, commit 8de458e) runs cal at fast_hot and sf_hot with the untrimmed duty at 44.7% and 45.8% and en 2 ns before a cal_clk edge, so the search decides its bits on the source side. The transistors end on +21.5 and +11.5, the model on +21.5 and +10.5 (within the row's one code), and the duty moves by at most 0.0012 points after done. Before the repair a weaker harmonic (h2 = -0.055) left the search at fast_hot 2.3% from 50%, with the model eight codes away.
+- `make source-side` (`doc/source_side.md`, commit 8de458e, drawn cells extracted with the buffer and DAC schematic) runs cal at fast_hot and sf_hot with the untrimmed duty at 44.7% and 45.8% and en 2 ns before a cal_clk edge, so the search decides its bits on the source side. The transistors end on +21.5 and +11.5, the model on +21.5 and +10.5 (within the row's one code), and the duty moves by at most 0.0012 points after done. Before the repair a weaker harmonic (h2 = -0.055) left the search at fast_hot 2.3% from 50%, with the model eight codes away.
 - The calibration supply after done draws 51.6 uA at typ, 61.9 uW at 1.2 V, which misses its budget of 50 uW by 11.9 uW. Both unit arrays run whenever en is high, the source replica adds 1.5 uA and the helpers' trickles about 1.7 uA (50.2 uA in the CI run on commit e4fbdc1). Efficiency and total power, which are rows, are met with wide margin.
 - The DAC mismatch bench gives a largest adjacent step of 1.008 to 1.051 times the mean step over its 20 samples at typ.
 - The routed trim logic has 0.38 ns of setup slack and 0.12 ns of hold slack, with no router violation.

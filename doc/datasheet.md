@@ -9,7 +9,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 | Block | Made as | Function |
 |---|---|---|
 | dpa_buffer | xschem | AC-coupled inverter, self-biased through an rppd feedback resistor; the DAC current enters its gate through an rppd isolation resistor |
-| dpa_dac | xschem | a PMOS source array and an NMOS sink array, each of binary units 1 to 16 and a half unit at 0.5 uA, biased from the 10 uA reference and steered at the drains; the sign bit picks the array that reaches the buffer's gate. For about 100 to 130 ns after en two helper amplifiers drive the unit gate lines to the iref diode and to a 1.5 uA replica of the source diode, then leave them and power down to a trickle |
+| dpa_dac | xschem | a PMOS source array and an NMOS sink array, each of binary units 1 to 16 and a half unit at 0.5 uA, biased from the 10 uA reference and steered at the drains; the sign bit picks the array that reaches the buffer's gate. For about 100 to 130 ns after en two helper amplifiers drive the unit gate lines to the iref diode and to a 1.5 uA replica of the source diode, then leave them and power down to a trickle (design-time runs of the DAC enable bench, schematic) |
 | dpa_driver | xschem, drawn | tapered inverters, the last stage split so that the output gates switch with a short dead time |
 | dpa_output | xschem, drawn | 70 um NMOS and 195 um PMOS inverter, shunt cap_cmim at sw, 3 x 66 um DC-block cap_cmim to rf_out |
 | dpa_detector | xschem, drawn | rppd divider to VDD/2, two matched two-pole rppd/cap_cmim filters, clamps that open the detector with en low or after done |
@@ -83,7 +83,7 @@ Every figure in the tables below comes from the CI run on commit a6d3585 (`.ci/r
 | Detector offset referred to duty without mismatch, the share of the 0.8% design target left beside the worst mismatch sample (0.61% in the CI run on fb2fd63) | at least -0.2 % and at most 0.2 % | -0.0125 % | typ | 0.1875 % | extracted |  |
 | From enable until the input buffer's bias is within 1 mV of its final value, typical corner | at most 100 ns | 22.61 ns | typ | 77.39 ns | extracted core, buffer and DAC schematic |  |
 
-In that run every row above is met. The DAC's current is within 0.58% of its settled value from 300 ns after en at every corner, and the DAC draws 1.63 to 1.90 uA with en low.
+In that run every row above is met. The DAC's current (DAC schematic) is within 0.58% of its settled value from 300 ns after en at every corner, and the DAC draws 1.63 to 1.90 uA with en low.
 
 Each drawn cell is also held to a row of its own, on its extracted layout at typ, slow_cold and fast_hot:
 
