@@ -139,9 +139,11 @@ rect metal2 -16 [expr {$yn - 0.25}] -5.6 [expr {$yn + 0.25}]
 # kit's MIM PCell stops at 8 pF. The Magic generator's own 30 um limit is raised
 # to 75 um, because sixteen 30 um units would put about 110 fF of plate-edge
 # fringe on sw. For the same reason the units sit at the least MIM spacing
-# (0.6 um), and their top plates are merged into one.
+# (0.6 um), and their top plates are merged into one. CSH's and CB's bottom
+# plates are both wider than 10 um and face each other over 44 um, so they keep
+# the 0.6 um of M5.f between them.
 set xs 36.1               ;# CSH centre, bottom plate 44.2 um from x = 14
-set xb0 92.285            ;# first CB unit, MIM 1.5 um from CSH's
+set xb0 92.585            ;# first CB unit, MIM 1.8 um from CSH's: plates 0.6 um apart
 set cb_pitch 66.97        ;# 66.37 um MIM plus 0.6 um
 
 box ${xs}um 0 ${xs}um 0

@@ -129,16 +129,16 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 ## The output stage's sw spine carried 149 fF of wiring
 
 - Seen in the first extraction of dpa_output (`signoff extract signoff/dpa_output.toml`): 149 fF at sw against the 100 fF budget, mostly sidewall coupling between the interleaved source and drain strips (about 150 aF per um on each metal).
-- Fix: each strip's vias stack over its own half only, with no full-length Metal2, contacts and Metal1 cover 90% of each strip, and an 8 um Metal3 spine runs between the devices. sw now carries 94.6 fF of wiring.
+- Fix: each strip's vias stack over its own half only, with no full-length Metal2, contacts and Metal1 cover 90% of each strip, and an 8 um Metal3 spine runs between the devices. sw then carried 94.6 fF of wiring.
 
 ## The DC block is drawn as three units past the generator's default size
 
-- The Magic generator limits cap_cmim to 30 um and the kit's KLayout cell to 8 pF, while the DRC deck has no maximum. Sixteen 30 um units would put about 110 fF of plate-edge fringe on sw, so CB is three 66.37 um units (6.6 pF each, 19.86 pF in all) with their top plates merged at the minimum spacing and on sw.
+- The Magic generator limits cap_cmim to 30 um and the kit's KLayout cell to 8 pF, while the DRC deck has no maximum. Sixteen 30 um units would put about 110 fF of plate-edge fringe on sw, so CB is three 66.37 um units (6.6 pF each, 19.86 pF in all) with their top plates merged at the minimum spacing and on sw. CB's merged bottom plate keeps 0.6 um from CSH's, the space rule Mn.f sets beside Metal5 wider than 10 um, so the first CB unit's MIM sits 1.8 um from CSH's.
 
 ## The output stage's efficiency row first missed on the extracted layout
 
 - Seen in `signoff run signoff/dpa_output.toml`: the extracted drain efficiency was 44.47% at typ and 44.21% at fast_hot against a first limit of 44.48%.
-- Cause: that limit came from schematic runs of the stage with no wire loads at all, while every other schematic figure of the project carries the top level's estimated loads. The extraction adds 118 fF from CB's bottom plates to the substrate at rf_out (about 1.1 points at fast_hot), 94.6 fF at sw (about 0.2 points net of the gate-side wiring), and the kit's post-layout device switch (about 0.4 points).
+- Cause: that limit came from schematic runs of the stage with no wire loads at all, while every other schematic figure of the project carries the top level's estimated loads. That extraction added 118 fF from CB's bottom plates to the substrate at rf_out (about 1.1 points at fast_hot), 94.6 fF at sw (about 0.2 points net of the gate-side wiring), and the kit's post-layout device switch (about 0.4 points).
 - Fix: the reference was taken again on the schematic with the top level's estimated 30 fF at sw and 60 fF at rf_out (44.81%, 47.14% and 44.69% at typ, slow_cold and fast_hot), and the row's limit is the worst of these less one point, 43.69%. A layout 1 pF over its sw budget would still fail it by several points.
 - After the driver's resize (below) removed the overlap of the output devices, the same schematic reference gave 50.03%, 54.19% and 48.58% (`signoff sim signoff/dpa_output.toml output_efficiency --schematic` with the estimated loads added, on commit 675d45c), so the limit was raised to 47.58%. The CI run on commit 675d45c gave 48.09% at fast_hot extracted, against the older limit of 43.69%.
 - The bottom-plate capacitance follows CB's area, so no drawing removes it. Turning CB over puts it on sw instead and gave 44.18% at fast_hot.

@@ -2,7 +2,9 @@
 
 We draw four cells with short Magic Tcl scripts in `layout/`: the driver chain, the output stage, the duty detector and the comparator. Each script places the kit's own devices (`magic::gencell`) by hand and wires them with explicit rectangles and vias. There is no router and no generator of our own. `make layouts` writes `build/layout/CELL.gds`, and nothing of it is committed. The buffer and the DAC stay schematic.
 
-Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) with DRC in the kit's KLayout deck, LVS through Magic and netgen, capacitance-only extraction, and one row on the cell alone at typ, slow_cold and fast_hot. In `signoff/dpa.toml` every bench simulates the four cells extracted, and their share of the estimated wire loads (gp, gn, sw, det_p, det_n) has left `spice/dpa_top.spice` and the benches.
+Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) with DRC in the kit's KLayout deck, LVS through Magic and netgen, capacitance-only extraction, and one row on the cell alone at typ, slow_cold and fast_hot.
+
+The kit's deck, as signoff runs it, does not report two metal shapes wider than 10 um that face each other over more than 10 um closer than the 0.6 um of rule Mn.f (it passed such a pair 0.3 um apart, and so did the kit's `run_drc.py` with its maximal rule set). In dpa_output, CSH's and CB's bottom plates (Metal5, 44.2 and 67.57 um tall) are drawn 0.6 um apart. That space was measured with a scratch KLayout script on the GDS from `make layouts`, which also found no other such pair on Metal1 to Metal5 or TopMetal1 in the four drawn cells. No committed check covers this rule. In `signoff/dpa.toml` every bench simulates the four cells extracted, and their share of the estimated wire loads (gp, gn, sw, det_p, det_n) has left `spice/dpa_top.spice` and the benches.
 
 | Cell | Matching and parasitics | Row of its own configuration |
 |---|---|---|
@@ -17,8 +19,8 @@ Figures from `signoff extract` runs on the layouts as committed (extracted layou
 
 | Net | Wiring capacitance | Budget |
 |---|---|---|
-| sw (dpa_output) | 94.6 fF | at most 100 fF above the schematic |
-| rf_out (dpa_output) | 132 fF, 118.5 fF of it from CB's bottom plates | none |
+| sw (dpa_output) | 95.2 fF | at most 100 fF above the schematic |
+| rf_out (dpa_output) | 129.1 fF, 115.0 fF of it to vss, mostly CB's bottom plates over the substrate | none |
 | gp, gn (dpa_driver) | 7.0 fF, 4.6 fF (2.3% and 3.8% of their 311 fF and 120 fF loads) | each at most 30 fF, within 10 fF of an equal share |
 | dp, dn (dpa_comparator) | 9.82 fF, 9.99 fF | within 0.5 fF of each other |
 | xp, xn (dpa_comparator) | 3.988 fF, 3.996 fF | within 0.5 fF of each other |
@@ -49,7 +51,7 @@ The metal is below 1 ohm on every path. With the vias at their high-end values t
 
 ## Pictures
 
-Drawn by `make layout-plots` (`doc/plot_layout.py`, KLayout with the kit's layer colours) from the GDS that `make layouts` wrote at the commit that added them.
+Drawn by `make layout-plots` (`doc/plot_layout.py`, KLayout with the kit's layer colours) from the GDS that `make layouts` wrote: dpa_output's from the layout as committed, the other three at the commit that added them.
 
 ![dpa_driver](dpa_driver.png)
 ![dpa_output](dpa_output.png)
