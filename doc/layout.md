@@ -15,7 +15,7 @@ The kit's deck, as signoff runs it, does not report two metal shapes wider than 
 
 ## Parasitics against the budgets
 
-Figures from `signoff extract` runs on the layouts as committed (extracted layout, capacitance only).
+Figures from `signoff extract` runs on the layouts as committed (extracted layout, capacitance only); dpa_output's from the extraction in the CI run on commit 9f476a4.
 
 | Net | Wiring capacitance | Budget |
 |---|---|---|
