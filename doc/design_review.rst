@@ -13,9 +13,9 @@ corners and four cells drawn, the whole project was read once more and its
 cal bench was run at conditions outside the CI rows, which added U1 to U7.
 The plan for the repairs and the work beyond the specification was then read
 by one more reviewer, which added V1 to V5. The plan for the DAC's start and
-the cost of the sign-off was read once more, which added W1 to W8. This table
-carries the findings whose repairs are built so far (U1, U2, U7, V3 and W1
-to W8).
+the cost of the sign-off was read once more, which added W1 to W8, and the
+repairs after that once more, which added X1 to X10. This table carries the
+findings whose repairs are built so far (U1, U2, U7, V3, W1 to W8 and X3).
 
 The last column says which test or run covers the finding and whether it
 exists yet. Items that do not exist yet are listed in ``signoff/pending``.
@@ -319,10 +319,11 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        logic, 59.4 minutes and 304.0 CPU-minutes against 60 and 255. The
        CI run on commit 9f476a4, whose decks differ only in the output
        stage's layout, took 31.0 minutes and 169.6 CPU-minutes by the
-       kernel's process accounting, within both aims, so ``ci_time`` has
-       left ``signoff/pending``. Its long benches took 0.50 to 0.57 times
+       kernel's process accounting, within the CPU aim and 1.0 minute over
+       the specification's 30. Its long benches took 0.50 to 0.57 times
        their CPU time of the run on a6d3585, so the machine made most of the
-       difference, and a machine like that run's would miss the CPU aim.
+       difference, and ``ci_time`` stays in ``signoff/pending`` with this
+       best figure (X3).
    * - W2
      - The DAC's source side was unsettled while the search used it: pbias
        slewed from VDD at 4 uA, the source current was 42% low 450 ns after
@@ -413,4 +414,17 @@ exists yet. Items that do not exist yet are listed in ``signoff/pending``.
        moved between the settings. The smallest margins, both at the last
        strobe, were 0.067 points at slow_cold and 0.017 at sf_hot with the
        settings kept, and 0.072 and 0.035 at half the step limit.
-
+   * - X3
+     - The README's 304 CPU-minutes came from a 15 s sampler that misses
+       short runs and the tail of each. A rerun of commit 659b809 on another
+       machine of the same kind took 71.9 minutes and 400 CPU-minutes of user
+       and system time for the whole ``.ci/run``.
+     - medium
+     - The CPU total from the process accounting of the whole run; each later
+       change holds its own addition and wall time; ``ci_time`` stays in
+       ``signoff/pending`` with its best figure.
+     - The README's CPU table from the CI run on commit 9f476a4, with every
+       process's CPU time from the kernel's process accounting (169.6
+       CPU-minutes in 31.0 minutes), and ``ci_time`` in ``signoff/pending``
+       with that figure: exist. The accounting reader and the sampler that
+       ties each run to its bench are scratch scripts, not committed.

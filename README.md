@@ -16,7 +16,7 @@ On enable the stage trims its own duty cycle. A duty detector compares the avera
 
 ## Results
 
-The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 9f476a4 with an empty HOME, on 2026-12-24. It ended SIGNOFF PASS on all five configurations, with 5 of 5 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`. pytest passed 155 tests. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure: "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last seven rows are the project's own (`signoff/dpa.toml`); the last two are one run each at typ, at which two planted faults are aimed.
+The driver, the output stage, the detector and the comparator are drawn in Magic (`layout/`) and every bench simulates them from their extracted netlists (capacitance only). The buffer and the DAC stay schematic, with estimated wire loads, and the trim logic runs in the loop through d_cosim. All figures below come from one run of `.ci/run` on a fresh clone of commit 9f476a4 with an empty HOME, on 2026-12-24. It ended SIGNOFF PASS on all five configurations, with 5 of 5 planted faults caught in `signoff/dpa.toml` and 1 of 1 in `signoff/dpa_detector.toml`. pytest passed 155 tests. The first table is its `signoff run signoff/dpa.toml` (`build/signoff/dpa/spec/table.md`), with a column added for the source of each figure (by a scratch script outside the repository, which carries each row's label over from the previous README): "mixed" means the drawn cells extracted with the buffer and DAC schematic, and "extracted" means every analog cell of the bench is drawn. signoff words every row that involves a schematic cell as "on the schematic". The logic rows are judged once and filed under typ. The last seven rows are the project's own (`signoff/dpa.toml`); the last two are one run each at typ, at which two planted faults are aimed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Figures of the cal bench (transistors, with the model beside them) and the trim 
 
 - Every row of the specification is met at the five corners, and the stretch row `mc_yield`, judged at slow_cold, reads 100%. In the CI run on commit e4fbdc1 one mismatch sample of model_mc's chain lost its operating point at slow_cold; the cause was a latch in the start logic of the DAC, which is gone (`doc/design_notes.md`, "The start logic's latch made the operating point fragile").
 - The DAC's start. Two helper amplifiers drive the unit gate lines to their references for 100 to 130 ns after en, then leave them and fall back to a trickle (`doc/design_notes.md`, "The helpers' own charge moved their references"). The DAC enable bench reads a worst error from 300 ns after en of 0.37% (typ), 0.55% (slow_cold), 0.57% (fast_hot), 0.22% (sf_hot) and 0.58% (fs_hot) against 1% (`dac_enable_error`), against 0.60% to 1.88% in the CI run on commit e4fbdc1 and 72% (typ) before the helpers. The DAC draws 1.63 to 1.90 uA with en low (`dac_idle_current`, at most 2 uA): the replica's 1.5 uA and the helpers' trickles.
-- Against the CI run on commit a6d3585, whose output stage had CB's bottom plate 0.3 um nearer CSH's (3.5 fF more from rf_out to vss), the final codes are the same at every corner, the model is on the transistors' code at four corners and one code away at slow_cold as before, and the trimmed duty differs by at most 0.01 points at the two decimals of the two runs' corner tables (0.0030 points at typ, from the main table). The duty moves by at most 0.0045 points from done to the end of the record (`drift_after_done_pct`, fs_hot). trim's largest step is 0.512% (slow_cold) as before, and the spans are the same to 0.1%.
+- Against the CI run on commit a6d3585, whose output stage had CB's bottom plate 0.3 um nearer CSH's (extracted, 118.5 fF from rf_out to vss in that layout against 115.0 fF in this run), the final codes are the same at every corner, the model is on the transistors' code at four corners and one code away at slow_cold as before, and the trimmed duty differs by at most 0.01 points at the two decimals of the two runs' corner tables (0.0030 points at typ, from the main table). The duty moves by at most 0.0045 points from done to the end of the record (`drift_after_done_pct`, fs_hot). trim's largest step is 0.512% (slow_cold) as before, and the spans are the same to 0.1%.
 - `make source-side` (`doc/source_side.md`, commit 8de458e, drawn cells extracted with the buffer and DAC schematic) runs cal at fast_hot and sf_hot with the untrimmed duty at 44.7% and 45.8% and en 2 ns before a cal_clk edge, so the search decides its bits on the source side. The transistors end on +21.5 and +11.5, the model on +21.5 and +10.5 (within the row's one code), and the duty moves by at most 0.0012 points after done. Before the repair a weaker harmonic (h2 = -0.055) left the search at fast_hot 2.3% from 50%, with the model eight codes away.
 - The calibration supply after done draws 51.6 uA at typ (`i_cal_ua` of the cal bench), 61.9 uW at 1.2 V, which misses its budget of 50 uW by 11.9 uW. Both unit arrays run whenever en is high, the source replica adds 1.5 uA and the helpers' trickles about 1.7 uA (50.2 uA in the CI run on commit e4fbdc1). Efficiency and total power, which are rows, are met with wide margin.
 - The DAC mismatch bench gives a largest adjacent step of 1.008 to 1.051 times the mean step over its 20 samples at typ.
@@ -149,4 +149,4 @@ CPU time of each process in the CI run above, from the kernel's process accounti
 | dpa_driver, dpa_output, dpa_comparator benches | 3 each | 0.04 to 0.31 | 1.8 |
 | every other process (own tests, DRC, LVS, extraction, logic benches, flow, signoff, make, the shells) | | | 7.6 |
 
-The whole `.ci/run` took 31.0 minutes of wall time on 8 cores (AMD EPYC), with nothing else running but the sampler, and its processes used 169.6 CPU-minutes (161.9 of them in ngspice). The specification's checks ended 20.2 minutes into signoff's run, and its planted faults took 10.6 more, most of it one cal run under the swapped-comparator fault. The aims are 60 minutes and 255 CPU-minutes, and both are met in this run. The CI run on commit a6d3585, whose decks differ from this one's only in the output stage's layout, took 59.4 minutes and 304.0 CPU-minutes read by a 15 s sampler, which can only count short. Here the long benches (cal, trim, the stepped chain, detector, chain and dac) took 0.50 to 0.57 times their CPU time of that run, so the machine, not the design, made most of the difference, and a machine like that run's would need about 300 CPU-minutes again. At a packing of 0.75 this run's CPU time takes about 57 minutes on 4 cores and 113 on 2, within the 120 a landing allows; that run's would take about 101 and 203.
+The whole `.ci/run` took 31.0 minutes of wall time on 8 cores (AMD EPYC), with nothing else running but the sampler, and its processes used 169.6 CPU-minutes (161.9 of them in ngspice). The specification's checks ended 20.2 minutes into signoff's run, and its planted faults took 10.6 more, most of it one cal run under the swapped-comparator fault. The aims are 255 CPU-minutes and the specification's 30 minutes: the CPU time is within its aim in this run and the wall time 1.0 minute over, and `ci_time` stays in `signoff/pending` with this best figure, because the same decks cost more on other machines (design review X3). The CI run on commit a6d3585, whose decks differ from this one's only in the output stage's layout, took 59.4 minutes and 304.0 CPU-minutes read by a 15 s sampler, which can only count short. Here the long benches (cal, trim, the stepped chain, detector, chain and dac) took 0.50 to 0.57 times their CPU time of that run, so the machine, not the design, made most of the difference, and a machine like that run's would need about 300 CPU-minutes again. The design review's rerun of 659b809 on another machine of the same kind took 71.9 minutes and 400 CPU-minutes by process accounting. At a packing of 0.75 this run's CPU time takes about 57 minutes on 4 cores and 113 on 2, within the 120 a landing allows; that run's would take about 101 and 203.

@@ -133,7 +133,13 @@ Figures from the cal, trim, detector and chain runs of CI (commit d5192c8) on th
 
 ## The DC block is drawn as three units past the generator's default size
 
-- The Magic generator limits cap_cmim to 30 um and the kit's KLayout cell to 8 pF, while the DRC deck has no maximum. Sixteen 30 um units would put about 110 fF of plate-edge fringe on sw, so CB is three 66.37 um units (6.6 pF each, 19.86 pF in all) with their top plates merged at the minimum spacing and on sw. CB's merged bottom plate keeps 0.6 um from CSH's, the space rule Mn.f sets beside Metal5 wider than 10 um, so the first CB unit's MIM sits 1.8 um from CSH's.
+- The Magic generator limits cap_cmim to 30 um and the kit's KLayout cell to 8 pF, while the DRC deck has no maximum. Sixteen 30 um units would put about 110 fF of plate-edge fringe on sw, so CB is three 66.37 um units (6.6 pF each, 19.86 pF in all) with their top plates merged at the minimum spacing and on sw.
+
+## CB's bottom plate sat 0.3 um from CSH's
+
+- Seen on the GDS of `make layouts` (commit 659b809): CSH's bottom plate (Metal5, x 14.0 to 58.2 um) and CB's merged bottom plate (from 58.5 um) faced each other 0.3 um apart over 44.2 um. Both are wider than 10 um, so rule M5.f asks for 0.6 um. signoff's drc and the kit's `run_drc.py` with its maximal set both passed the cell.
+- Cause: CB's first unit was placed 1.5 um of MIM from CSH's, with each bottom plate 0.6 um beyond its MIM, which meets only the narrow-line space.
+- Fix: the CB units moved 0.3 um right, so their MIM sits 1.8 um from CSH's and the plates 0.6 um apart. In the CI run on commit 9f476a4 (extracted) sw carries 95.2 fF (94.6 before) and rf_out 129.1 fF (132.4), and the stage's drain efficiency reads 48.13% at fast_hot (48.09%).
 
 ## The output stage's efficiency row first missed on the extracted layout
 

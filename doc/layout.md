@@ -2,9 +2,9 @@
 
 We draw four cells with short Magic Tcl scripts in `layout/`: the driver chain, the output stage, the duty detector and the comparator. Each script places the kit's own devices (`magic::gencell`) by hand and wires them with explicit rectangles and vias. There is no router and no generator of our own. `make layouts` writes `build/layout/CELL.gds`, and nothing of it is committed. The buffer and the DAC stay schematic.
 
-Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) with DRC in the kit's KLayout deck, LVS through Magic and netgen, capacitance-only extraction, and one row on the cell alone at typ, slow_cold and fast_hot.
+Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) with DRC in the kit's KLayout deck, LVS through Magic and netgen, capacitance-only extraction, and one row on the cell alone at typ, slow_cold and fast_hot. In `signoff/dpa.toml` every bench simulates the four cells extracted, and their share of the estimated wire loads (gp, gn, sw, det_p, det_n) has left `spice/dpa_top.spice` and the benches.
 
-The kit's deck, as signoff runs it, does not report two metal shapes wider than 10 um that face each other over more than 10 um closer than the 0.6 um of rule Mn.f (it passed such a pair 0.3 um apart, and so did the kit's `run_drc.py` with its maximal rule set). In dpa_output, CSH's and CB's bottom plates (Metal5, 44.2 and 67.57 um tall) are drawn 0.6 um apart. That space was measured with a scratch KLayout script on the GDS from `make layouts`, which also found no other such pair on Metal1 to Metal5 or TopMetal1 in the four drawn cells. No committed check covers this rule. In `signoff/dpa.toml` every bench simulates the four cells extracted, and their share of the estimated wire loads (gp, gn, sw, det_p, det_n) has left `spice/dpa_top.spice` and the benches.
+The kit's deck, as signoff runs it, does not report two metal shapes wider than 10 um that face each other over more than 10 um closer than the 0.6 um of rule Mn.f, and neither does the kit's `run_drc.py` with its maximal rule set (`doc/design_notes.md`, "CB's bottom plate sat 0.3 um from CSH's"). In dpa_output, CSH's and CB's bottom plates (Metal5, 44.2 and 67.57 um tall) are drawn 0.6 um apart. That space was measured with a scratch KLayout script on the GDS from `make layouts`, which also found no other such pair on Metal1 to Metal5 or TopMetal1 in the four drawn cells. No committed check covers this rule.
 
 | Cell | Matching and parasitics | Row of its own configuration |
 |---|---|---|
